@@ -1,0 +1,90 @@
+Peak detector held-peak error
+
+* case start times, pulse heights and shaping
+* The full-scale case runs last because its tail would lift the small cases.
+.param base=0.43
+.param peaking=1.22u
+.param t_none=1u t_small=7u t_large=12.5u
+.param a_small=8m a_large=800m
+.func crrc(x) {pow(max(x,0),3)*exp(3*(1-max(x,0)))}
+
+* supply and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib vdd ib 10u
+
+* shaper output model
+bsrc src 0 v = base + a_small*crrc((time-t_small)/peaking) + a_large*crrc((time-t_large)/peaking)
+rsrc src in 1k
+
+* phase controls, track from 350 ns into each pulse, 2 ns edges
+vtrack track_src 0 pwl(0 0
++ {t_none+350n} 0 {t_none+352n} {vdd} {t_none+2750n} {vdd} {t_none+2752n} 0
++ {t_small+350n} 0 {t_small+352n} {vdd} {t_small+2750n} {vdd} {t_small+2752n} 0
++ {t_large+350n} 0 {t_large+352n} {vdd} {t_large+2750n} {vdd} {t_large+2752n} 0)
+vread read_src 0 pwl(0 0
++ {t_none+2800n} 0 {t_none+2802n} {vdd} {t_none+4800n} {vdd} {t_none+4802n} 0
++ {t_small+2800n} 0 {t_small+2802n} {vdd} {t_small+4800n} {vdd} {t_small+4802n} 0
++ {t_large+2800n} 0 {t_large+2802n} {vdd} {t_large+4800n} {vdd} {t_large+4802n} 0)
+vreset reset_src 0 pwl(0 {vdd}
++ {t_none+300n} {vdd} {t_none+302n} 0 {t_none+4850n} 0 {t_none+4852n} {vdd}
++ {t_small+300n} {vdd} {t_small+302n} 0 {t_small+4850n} 0 {t_small+4852n} {vdd}
++ {t_large+300n} {vdd} {t_large+302n} 0 {t_large+4850n} 0 {t_large+4852n} {vdd})
+rtrack track_src track 100
+rread read_src read 100
+rreset reset_src reset 100
+
+* detector and its load
+xpd vdd vss in out track read reset ib peak_detector
+cload out 0 2p
+
+.control
+option noinit
+save v(in) v(out) i(vdd)
+echo "pd_error: running three cases"
+tran 1n 17.5u 0 4n
+echo "pd_error: transient done"
+
+* preset every result, so a measure that finds nothing is caught
+let out_none = 1e6
+let out_small = 1e6
+let out_large = 1e6
+let peak_none = 1e6
+let peak_small = 1e6
+let peak_large = 1e6
+let supply = 1e6
+
+* held value at the end of each read window
+meas tran out_none find v(out) at=5.795u
+meas tran out_small find v(out) at=11.795u
+meas tran out_large find v(out) at=17.295u
+
+* input peak over each track window
+meas tran peak_none max v(in) from=1.35u to=3.75u
+meas tran peak_small max v(in) from=7.35u to=9.75u
+meas tran peak_large max v(in) from=12.85u to=15.25u
+
+* idle supply current, ib included
+meas tran supply avg i(vdd) from=0.2u to=0.9u
+
+let found = abs(out_none) lt 1e5 & abs(out_small) lt 1e5 & abs(out_large) lt 1e5
+let found = found & abs(peak_none) lt 1e5 & abs(peak_small) lt 1e5 & abs(peak_large) lt 1e5
+if found
+  let error_none_mv = 1000*(out_none - peak_none)
+  let error_small_mv = 1000*(out_small - peak_small)
+  let error_large_mv = 1000*(out_large - peak_large)
+  let error_mv = max(abs(error_none_mv), max(abs(error_small_mv), abs(error_large_mv)))
+  echo "error_none_mv = $&error_none_mv"
+  echo "error_small_mv = $&error_small_mv"
+  echo "error_large_mv = $&error_large_mv"
+  echo "error_mv = $&error_mv"
+else
+  echo "pd_error: a measure failed, no figure"
+end
+if abs(supply) lt 1e5
+  let supply_ua = -1e6*supply
+  echo "supply_ua = $&supply_ua"
+end
+.endc
+
+.end

@@ -1,0 +1,48 @@
+* amplifier and shaper pulse, full scale in both gains
+
+.include ../circuits/shaper.spice
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
+xcsa vdd 0 det csa_out gain ib_csa csa
+xshaper vdd 0 csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
+xpd vdd 0 shaper_out held track read reset ib_pd peak_detector
+cw_csa_out csa_out 0 60f
+cw_shaper_out shaper_out 0 60f
+cw_vref vref 0 150f
+
+* detector, 75 pF and a 20 ns charge pulse at 2 us
+cdet det 0 75p
+idet 0 det pwl(0 0 2u 0 2.002u {charge/20n} 2.02u {charge/20n} 2.022u 0)
+
+* gain pin and an idle peak detector
+vgain gain_drive 0 {gain*vdd}
+rgain gain_drive gain 1k
+vreset reset_drive 0 {vdd}
+rreset reset_drive reset 200
+vtrack track_drive 0 0
+rtrack track_drive track 200
+vread read_drive 0 0
+rread read_drive read 200
+cheld held 0 2p
+
+.param gain=0 charge=4.45p
+
+.control
+save v(shaper_out) v(csa_out)
+
+* low gain, 100 MeV
+alterparam gain=0
+alterparam charge=4.45p
+reset
+tran 2n 25u
+wrdata pulse_low.txt v(shaper_out) v(csa_out)
+
+* high gain, 25 MeV
+alterparam gain=1
+alterparam charge=1.1125p
+reset
+tran 2n 25u
+wrdata pulse_high.txt v(shaper_out) v(csa_out)
+.endc
+.end

@@ -1,0 +1,151 @@
+Shaper loop gains
+
+* A copy of circuits/shaper.spice with a loop-gain probe at each amplifier output.
+* Keep it in step with that file, because the cell itself cannot hold the probe sources.
+.subckt shaper_probed vdd vss in out vref ib1 ib2 ib3
+
+* pole-zero network
+* Rpz and Cpz use the amplifier's Rf and Cf device types so that Rpz Cpz tracks Rf Cf (20 us).
+* Keep the bottom plates of Cpz on in, which is driven, and away from the virtual ground.
+xrpz1 in pz1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04 $ 4 x 162 kohm, 647 kohm with Cpz for 20 us
+xrpz2 pz1 pz2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xrpz3 pz2 pz3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xrpz4 pz3 sum1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xcpz1 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 17 x 1.82 pF = 30.9 pF, at least 8 Cf
+xcpz2 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz3 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz4 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz5 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz6 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz7 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz8 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz9 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz10 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz11 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz12 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz13 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz14 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz15 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz16 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz17 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* stage 1, real pole
+xota1 vdd vss vref sum1 drive1 ib1 shaper_ota
+vprobe1 drive1 stage1 dc 0 ac {vac1}
+iprobe1 0 stage1 dc 0 ac {iac1}
+xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=0.69 l=37.77 $ 2 x 18.4 kohm, 0.40 us with C1
+xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=0.69 l=37.77
+xc11 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10.9 pF, 0.72 V full-scale swing
+xc12 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc13 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc15 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* stage 2, complex pole pair
+xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wtail=20 wsource=80 wdrive=80 ccside=22.8 rzlen=3
+vprobe2 drive2 stage2 dc 0 ac {vac2}
+iprobe2 0 stage2 dc 0 ac {iac2}
+xra1 stage1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=51.44 $ 4 x 24.8 kohm, equal to Rb for unity gain
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xra4 ra3 node2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xrb1 node2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xrb4 rb3 stage2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
+xrc1 node2 rc1 vss sky130_fd_pr__res_high_po w=0.69 l=48.83 $ 0.95 Rb, sets Q = 0.67
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
+xrc4 rc3 sum2 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
+xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 Cf2, sets Q with Rc
+xcx2 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx3 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx4 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one unit, sets f0 = 450 kHz with Rb and Rc
+
+* stage 3, real pole
+xota3 vdd vss vref sum3 drive3 ib3 shaper_ota3
+vprobe3 drive3 out dc 0 ac {vac3}
+iprobe3 0 out dc 0 ac {iac3}
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=11.06 $ gain 3.49 with R3, sets the full-scale peak
+xr3 sum3 out vss sky130_fd_pr__res_high_po w=0.69 l=41.30 $ 20.0 kohm, 0.40 us with C3
+xc31 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
+xc32 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc33 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc34 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc35 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc36 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc37 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc38 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc39 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc310 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc311 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+cw_sum1 sum1 vss 50f $ wire estimate
+cw_sum2 sum2 vss 30f $ wire estimate
+cw_node2 node2 vss 30f $ wire estimate
+cw_sum3 sum3 vss 50f $ wire estimate
+cw_out out vss 50f $ wire estimate
+.ends
+
+* probe drive, one loop at a time
+.param vac1=0 vac2=0 vac3=0 iac1=0 iac2=0 iac3=0
+
+* supplies, bias and reference
+vdd vdd 0 {vdd}
+iib1 vdd ib1 10u
+iib2 vdd ib2 10u
+iib3 vdd ib3 10u
+vrefsource refsource 0 0.5
+rref refsource vref 100
+
+* amplifier output held at its idle level
+xidle idle idle vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+iidle idle 0 1u
+vin in idle 0
+
+* shaper and peak detector input
+xshaper vdd 0 in out vref ib1 ib2 ib3 shaper_probed
+cdetector out 0 0.5p
+rdetector out hold 1k
+chold hold 0 2p
+
+.control
+* measure each loop by voltage and then current injection (Tian)
+foreach n 1 2 3
+  echo "running loop $n"
+  alterparam vac$n = 1
+  reset
+  ac dec 20 1k 1g
+  if $n = 1
+    let vy = v(xshaper.stage1)
+  end
+  if $n = 2
+    let vy = v(xshaper.stage2)
+  end
+  if $n = 3
+    let vy = v(out)
+  end
+  let tv = -v(xshaper.drive$n)/vy
+  set voltageplot = $curplot
+  alterparam vac$n = 0
+  alterparam iac$n = 1
+  reset
+  ac dec 20 1k 1g
+  let ip = v.xshaper.vprobe{$n}#branch
+  let ti = -ip/(1 + ip)
+  let loop = ({$voltageplot}.tv*ti - 1)/({$voltageplot}.tv + ti + 2)
+  let loopdb = db(loop)
+  let loopphase = 180/pi*cph(loop)
+  meas ac crossing when loopdb=0 fall=1
+  meas ac phase find loopphase at=crossing
+  meas ac lowgain find loopdb at=1k
+  let phase_margin_deg = 180 + phase
+  let crossing_mhz = crossing/1e6
+  echo "loop $n crossing_mhz = $&crossing_mhz loop_gain_1k_db = $&lowgain"
+  echo "phase_margin_deg = $&phase_margin_deg"
+  alterparam iac$n = 0
+end
+.endc
+.end
