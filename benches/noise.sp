@@ -41,17 +41,16 @@ rnoise_rpz noise_rpz 0 {rpz_body}
 gnoise_rpz csa_out xshaper.sum1 noise_rpz 0 {1/rpz_body}
 
 .control
-save v(shaper_out)
-
 * spectrum and contributions by instance
 op
-noise v(shaper_out) idet dec 20 100 100meg 0
+noise v(shaper_out) idet dec 20 100 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 
 * peak for the 5 MeV charge
+save v(shaper_out)
 tran 2n 8u
 meas tran noise_base find v(shaper_out) at=1.98u
 meas tran noise_top max v(shaper_out) from=2u to=6u

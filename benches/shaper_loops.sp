@@ -33,8 +33,8 @@ xcpz17 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xota1 vdd vss vref sum1 drive1 ib1 shaper_ota
 vprobe1 drive1 stage1 dc 0 ac {vac1}
 iprobe1 0 stage1 dc 0 ac {iac1}
-xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=0.69 l=37.77 $ 2 x 18.4 kohm, 0.40 us with C1
-xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=0.69 l=37.77
+xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=0.69 l=35.13 $ 2 x 18.4 kohm, 0.40 us with C1
+xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=0.69 l=35.13
 xc11 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10.9 pF, 0.72 V full-scale swing
 xc12 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc13 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -46,18 +46,18 @@ xc16 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wtail=20 wsource=80 wdrive=80 ccside=22.8 rzlen=3
 vprobe2 drive2 stage2 dc 0 ac {vac2}
 iprobe2 0 stage2 dc 0 ac {iac2}
-xra1 stage1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=51.44 $ 4 x 24.8 kohm, equal to Rb for unity gain
-xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xra4 ra3 node2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xrb1 node2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xrb4 rb3 stage2 vss sky130_fd_pr__res_high_po w=0.69 l=51.44
-xrc1 node2 rc1 vss sky130_fd_pr__res_high_po w=0.69 l=48.83 $ 0.95 Rb, sets Q = 0.67
-xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
-xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
-xrc4 rc3 sum2 vss sky130_fd_pr__res_high_po w=0.69 l=48.83
+xra1 stage1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=47.84 $ 4 x 24.8 kohm, equal to Rb for unity gain
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xra4 ra3 node2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xrb1 node2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xrb4 rb3 stage2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
+xrc1 node2 rc1 vss sky130_fd_pr__res_high_po w=0.69 l=45.41 $ 0.95 Rb, sets Q = 0.67
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
+xrc4 rc3 sum2 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
 xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 Cf2, sets Q with Rc
 xcx2 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx3 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -68,8 +68,8 @@ xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one unit, sets f0 = 45
 xota3 vdd vss vref sum3 drive3 ib3 shaper_ota3
 vprobe3 drive3 out dc 0 ac {vac3}
 iprobe3 0 out dc 0 ac {iac3}
-xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=11.06 $ gain 3.49 with R3, sets the full-scale peak
-xr3 sum3 out vss sky130_fd_pr__res_high_po w=0.69 l=41.30 $ 20.0 kohm, 0.40 us with C3
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=10.11 $ gain 3.49 with R3, sets the full-scale peak
+xr3 sum3 out vss sky130_fd_pr__res_high_po w=0.69 l=38.41 $ 20.0 kohm, 0.40 us with C3
 xc31 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
 xc32 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc33 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30

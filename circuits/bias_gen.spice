@@ -29,17 +29,38 @@ xmo5 ib_pd vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 * reference level
 * lvt diode falls with temperature and the PTAT drop on xrv rises, so vref stays near 0.5 V
 xmov vraw vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=26
+xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=34
 xmla vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* reference filter, about 30 kHz
-xrf vraw vref vss sky130_fd_pr__res_high_po w=0.35 l=200
+* reference filter, about 4 kHz
+* vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
+* the core's noise must be gone well below the shaping band.
+xrf vraw vref vss sky130_fd_pr__res_high_po w=0.35 l=1120
+xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf4 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf5 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf6 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf7 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf8 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf9 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf10 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf11 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf12 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf13 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf14 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf15 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf16 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf17 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf18 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf19 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf20 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf21 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_vp vp vss 30f
 cw_vn vn vss 30f
 

@@ -34,7 +34,7 @@ def leaves(totals):
     """The integrated noise of each generator, without the sums that ngspice also prints."""
     names = sorted(totals)
     return {name: value for name, value in totals.items()
-            if not any(other.startswith(name + "_") for other in names)}
+            if not any(other.startswith((name + "_", name + ".")) for other in names)}
 
 
 def group_of(name):
@@ -48,7 +48,7 @@ def group_of(name):
 def read_totals(path):
     totals, overall = {}, None
     for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*onoise_total(_(\S+))?\s*=\s*(\S+)", line)
+        match = re.match(r"\s*onoise_total([._](\S+))?\s*=\s*(\S+)", line)
         if match:
             value = float(match[3])
             if match[2]:
