@@ -4,7 +4,11 @@ Charge amplifier loop gain, both gains
 
 * Supply and bias
 vsupply vdd 0 {vdd}
-iib vdd ib 10u
+xbias vdd 0 vref ib ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
+xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vgain gain_drive 0 {vdd*gain_select}
 rgain gain_drive gain 1k
 

@@ -1,8 +1,17 @@
 Charge amplifier full-scale steps
 
 * Supply and bias
+* The bias generator has a supply of its own, so supply_ua is the amplifier alone with ib.
 vsupply vdd 0 {vdd}
-iib vdd ib 10u
+vbias_supply vdd_bias 0 {vdd}
+xbias vdd_bias 0 vref ib_source ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
+vib ib_source ib 0
+
+* Load the other bias outputs as the blocks do
+xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gain pin, low gain first, high gain from 40 us
 vgain gain_drive 0 pwl(0 0 40u 0 40.005u {vdd})
@@ -11,7 +20,10 @@ rgain gain_drive gain 1k
 * Detector, 100 MeV at 10 us then 25 MeV at 70 us
 * The charge flows into the input as a 20 ns pulse.
 cdetector in 0 75p
-idetector 0 in pwl(0 0 10u 0 10.001u 222.5u 10.02u 222.5u 10.021u 0 70u 0 70.001u 55.625u 70.02u 55.625u 70.021u 0)
+* Scale the charge with charge_scale to check linearity past full scale.
+.param charge_scale=1
+idetector 0 in pwl(0 0 10u 0 10.001u {222.5u*charge_scale} 10.02u {222.5u*charge_scale} 10.021u 0
++ 70u 0 70.001u {55.625u*charge_scale} 70.02u {55.625u*charge_scale} 70.021u 0)
 
 * Shaper input load
 cpz out pz 30p
@@ -21,13 +33,14 @@ vpz pz 0 0.5
 xcsa vdd 0 in out gain ib csa
 
 .control
-save v(out) v(in) i(vsupply)
+save v(out) v(in) i(vsupply) i(vib)
 echo running transient, 120 us
 tran 2n 120u 0 20n
 
 * Idle level and supply current before the first event
 meas tran out_idle find v(out) at=9.9u
 meas tran supply_avg avg i(vsupply) from=5u to=9.9u
+meas tran ib_avg avg i(vib) from=5u to=9.9u
 
 * Low gain step
 meas tran base_low find v(out) at=9.95u
@@ -59,7 +72,8 @@ meas tran t30_high when v(out)=$&level30_high rise=1 from=71u
 
 * Report figures
 let out_idle_v = out_idle
-let supply_ua = -supply_avg*1e6
+let supply_ua = -supply_avg*1e6 + ib_avg*1e6
+let ib_ua = ib_avg*1e6
 let step_low_mv = step_low*1e3
 let step_high_mv = step_high*1e3
 let rise_low_ns = (t90_low - t10_low)*1e9
@@ -68,6 +82,7 @@ let decay_low_us = (t30_low - t60_low)/ln(2)*1e6
 let decay_high_us = (t30_high - t60_high)/ln(2)*1e6
 echo out_idle_v = $&out_idle_v
 echo supply_ua = $&supply_ua
+echo ib_ua = $&ib_ua
 echo step_low_mv = $&step_low_mv
 echo step_high_mv = $&step_high_mv
 echo rise_low_ns = $&rise_low_ns

@@ -3,14 +3,14 @@
 .subckt csa vdd vss in out gain ib
 
 * Input device and fold
-xinput fold in vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=100 ad=290 as=290 pd=1029 ps=1029 ; 1 mm, weak inversion at 350 uA for gm
-xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=312 l=2 nf=39 ad=90.48 as=90.48 pd=323.31 ps=323.31 ; 39 fingers of the reference, 390 uA
-xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=2.13 ; 0.3 V drop cuts sink noise
-xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; long for output resistance, 40 uA
+xinput fold in vdd vdd sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
+xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=960 l=4 nf=60 ad=278.4 as=278.4 pd=977.4 ps=977.4 ; 60 fingers of the reference
+xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=3.42 ; 0.6 V drop, its 4kT/R sets the sink noise
+xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; low gate-source drop lets the fold node sit high
 
 * Cascoded load
-xload load_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=8 ad=74.24 as=74.24 pd=258.32 ps=258.32 ; 8 fingers of the reference, 40 uA
-xcascode_p node_b pcas load_src vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=37.12 as=37.12 pd=130.32 ps=130.32 ; low drop for headroom at node B
+xload load_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=4 nf=8 ad=148.48 as=148.48 pd=514.32 ps=514.32 ; 8 fingers of the reference, low saturation voltage
+xcascode_p node_b pcas load_src vdd sky130_fd_pr__pfet_01v8 w=256 l=2 nf=8 ad=74.24 as=74.24 pd=258.32 ps=258.32 ; low drop for headroom at node B
 
 * Follower
 xfollower vdd node_b out vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=507.84 ps=507.84 ; weak inversion, 0.55 V gate-source drop at 150 uA
@@ -50,7 +50,7 @@ xrf_sw_n rf_extra gain_n out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xrf_sw_p rf_extra gain out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compensation at node B
-xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; nine units of 1.818 pF, crossing near 2 MHz
+xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 13 units of 1.818 pF, crossing near 2 MHz
 xcc1 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -59,9 +59,13 @@ xcc5 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc7 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc8 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc9 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc10 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc11 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc12 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Add compensation in low gain
-xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 22 units, total grows 3.4 times with the feedback factor
+xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 32 units, total grows 3.4 times with the feedback factor
 xcc_extra1 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra2 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra3 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -83,6 +87,16 @@ xcc_extra18 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra19 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra20 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra21 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra22 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra23 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra24 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra25 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra26 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra27 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra28 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra29 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra30 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_extra31 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_sw comp_extra gain_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; switch on the ground side, full gate drive
 
 * Gain inverter
@@ -90,46 +104,89 @@ xinv_n gain_n gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xinv_p gain_n gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bias reference
-xref ib ib ref_src vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA from the bias generator
-xref_deg ref_src vss vss sky130_fd_pr__res_high_po w=1.41 l=128.8 ; 39 times the sink resistor
+xref ib ib ref_src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA from the bias generator
+xref_deg ref_src vss vss sky130_fd_pr__res_high_po w=1.41 l=276.32 ; 60 times the sink resistor
 
 * Filter the sink bias
-* Every bias gate sits behind at least 1 Mohm and 5 pF, because the mirrors would otherwise carry bias generator noise to the input.
-xnsink_r ib nsink vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm
-xnsink_c0 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; three units, 5.45 pF
+* The sink copies ib 60 times, so its gate filter must end near 1 kHz. Its resistor must also be large,
+* because the resistor's own noise at the gate falls as 1/(R C^2) in the shaping band.
+* These filters take about 2.5 ms to settle after power-up.
+xnsink_r0 ib nsink_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 10 Mohm with 32 pF, near 500 Hz
+xnsink_r1 nsink_1 nsink_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xnsink_r2 nsink_2 nsink_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xnsink_r3 nsink_3 nsink vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xnsink_c0 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 18 MIM units, 32 pF
 xnsink_c1 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xnsink_c2 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c3 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c4 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c5 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c6 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c7 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c8 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c9 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c10 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c11 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c12 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c13 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c14 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c15 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c16 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xnsink_c17 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS load reference
-xpref_sink pref nsink pref_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
-xpref_deg pref_src vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 60 kohm, same 0.3 V drop
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one load finger
-xpbias_r pref pbias vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; filters to vdd
-xpbias_c0 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpref_sink pref nsink pref_src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half a reference unit
+xpref_deg pref_src vss vss sky130_fd_pr__res_high_po w=0.35 l=127 ; same drop as the sink
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger
+xpbias_r0 pref pbias_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 10 Mohm with 25 pF to vdd
+xpbias_r1 pbias_1 pbias_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xpbias_r2 pbias_2 pbias_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xpbias_r3 pbias_3 pbias vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xpbias_c0 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 14 MIM units, 25 pF
 xpbias_c1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpbias_c2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c5 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c6 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c7 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c8 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c9 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c10 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c11 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c12 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpbias_c13 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS cascode bias
-xpcas_sink pcas_drop nsink pcas_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
-xpcas_deg pcas_src vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; same 0.3 V drop
+xpcas_sink pcas_drop nsink pcas_src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half a reference unit
+xpcas_deg pcas_src vss vss sky130_fd_pr__res_high_po w=0.35 l=127 ; same drop as the sink
 xpcas_shift pcas_diode pcas_drop vss sky130_fd_pr__res_high_po w=0.35 l=50 ; sets the load drain voltage
-xpcas_diode pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode finger density
-xpcas_r pcas_drop pcas vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; filters to vdd
-xpcas_c0 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpcas_diode pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode finger density
+xpcas_r0 pcas_drop pcas vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm with 11 pF to vdd
+xpcas_c0 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 6 MIM units, 11 pF
 xpcas_c1 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_c2 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpcas_c3 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpcas_c4 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpcas_c5 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * NMOS cascode bias
-xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 5 uA
-xncas_diode ncas_raw ncas_raw ncas_shift vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode density
-xncas_shift ncas_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=140 ; sets the fold node near 0.7 V
-xncas_r ncas_raw ncas vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm
-xncas_c0 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 5 uA
+xncas_diode ncas_raw ncas_raw ncas_shift vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode density
+xncas_shift ncas_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=190 ; sets the fold node
+xncas_r0 ncas_raw ncas_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 5 Mohm with 14 pF, the fold node follows this gate
+xncas_r1 ncas_1 ncas vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xncas_c0 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 8 MIM units, 14 pF
 xncas_c1 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xncas_c2 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c4 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c5 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c6 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c7 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Bias the follower sink
-xfref_src fref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 5 uA
+xfref_src fref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 5 uA
 xfref fref fref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one sink finger
 xnfollow_r fref nfollow vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm
 xnfollow_c0 nfollow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
