@@ -21,8 +21,10 @@ vreset_n reset_n 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtrigger trigger 0 pwl(0 0 3.1u 0 3.102u {vdd} 3.2u {vdd} 3.202u 0)
 
 * sequencer under Icarus, driving the peak detector's own inputs
-.model to_logic adc_bridge(in_low=0.6 in_high=1.2)
-.model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=2n t_fall=2n)
+* The input bridge has one threshold, because a band between two would pass X on every clock
+* edge and Icarus counts 0 to X and X to 1 as two rising edges.
+.model to_logic adc_bridge(in_low=0.9 in_high=0.9)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 asample [clk reset_n trigger] [dclk dreset_n dtrigger] to_logic
 asequencer [dclk dreset_n dtrigger] [dtrack dread dreset dvalid] sequencer

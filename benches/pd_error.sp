@@ -1,17 +1,29 @@
 Peak detector held-peak error
 
-* case start times, pulse heights and shaping
+* corner baseline, peaking time and full scale
+* The deck cannot see the corner name, so the supply tells it: 1.7 V slow_cold, 1.8 V typical, 1.9 V fast_hot.
+* The large case is 800 mV or the corner's own full-scale shaper peak, whichever is larger.
+.param base={vdd < 1.75 ? 0.533 : (vdd < 1.85 ? 0.460 : 0.384)}
+.param peaking={vdd < 1.75 ? 1.53u : (vdd < 1.85 ? 1.24u : 0.99u)}
+.param a_large={vdd < 1.85 ? 0.8 : 0.872}
+.param a_small=8m
+
+* case start times
 * The full-scale case runs last because its tail would lift the small cases.
-.param base=0.43
-.param peaking=1.22u
 .param t_none=1u t_small=7u t_large=12.5u
-.param a_small=8m a_large=800m
 .func crrc(x) {pow(max(x,0),3)*exp(3*(1-max(x,0)))}
 
-* supply and bias
+* supply and bias generator
 vdd vdd 0 {vdd}
+vdd_pd vdd_pd 0 {vdd}
 vss vss 0 0
-iib vdd ib 10u
+xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_bias bias_gen
+vib ib_bias ib 0
+xload_csa ib_csa ib_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvref vref 0 1p
 
 * shaper output model
 bsrc src 0 v = base + a_small*crrc((time-t_small)/peaking) + a_large*crrc((time-t_large)/peaking)
@@ -35,12 +47,12 @@ rread read_src read 100
 rreset reset_src reset 100
 
 * detector and its load
-xpd vdd vss in out track read reset ib peak_detector
+xpd vdd_pd vss in out track read reset ib peak_detector
 cload out 0 2p
 
 .control
 option noinit
-save v(in) v(out) i(vdd)
+save v(src) v(out) i(vdd_pd) i(vib)
 echo "pd_error: running three cases"
 tran 1n 17.5u 0 4n
 echo "pd_error: transient done"
@@ -53,6 +65,7 @@ let peak_none = 1e6
 let peak_small = 1e6
 let peak_large = 1e6
 let supply = 1e6
+let bias = 1e6
 
 * held value at the end of each read window
 meas tran out_none find v(out) at=5.795u
@@ -60,12 +73,15 @@ meas tran out_small find v(out) at=11.795u
 meas tran out_large find v(out) at=17.295u
 
 * input peak over each track window
-meas tran peak_none max v(in) from=1.35u to=3.75u
-meas tran peak_small max v(in) from=7.35u to=9.75u
-meas tran peak_large max v(in) from=12.85u to=15.25u
+* Take the peak behind the 1 kohm, because the detector's own switching kicks its input node
+* by a millivolt or two for a few nanoseconds.
+meas tran peak_none max v(src) from=1.35u to=3.75u
+meas tran peak_small max v(src) from=7.35u to=9.75u
+meas tran peak_large max v(src) from=12.85u to=15.25u
 
-* idle supply current, ib included
-meas tran supply avg i(vdd) from=0.2u to=0.9u
+* idle detector current, its bias included
+meas tran supply avg i(vdd_pd) from=0.2u to=0.9u
+meas tran bias avg i(vib) from=0.2u to=0.9u
 
 let found = abs(out_none) lt 1e5 & abs(out_small) lt 1e5 & abs(out_large) lt 1e5
 let found = found & abs(peak_none) lt 1e5 & abs(peak_small) lt 1e5 & abs(peak_large) lt 1e5
@@ -81,8 +97,10 @@ if found
 else
   echo "pd_error: a measure failed, no figure"
 end
-if abs(supply) lt 1e5
-  let supply_ua = -1e6*supply
+if abs(supply) lt 1e5 & abs(bias) lt 1e5
+  let ib_ua = 1e6*bias
+  let supply_ua = 1e6*(bias - supply)
+  echo "ib_ua = $&ib_ua"
   echo "supply_ua = $&supply_ua"
 end
 .endc
