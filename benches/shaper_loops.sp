@@ -33,60 +33,98 @@ xcpz17 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xota1 vdd vss vref sum1 drive1 ib1 shaper_ota
 vprobe1 drive1 stage1 dc 0 ac {vac1}
 iprobe1 0 stage1 dc 0 ac {iac1}
-xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=0.69 l=35.13 $ 2 x 18.4 kohm, 0.40 us with C1
-xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=0.69 l=35.13
-xc11 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10.9 pF, 0.72 V full-scale swing
+xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=0.69 l=39.03 $ 2 x 20.4 kohm, 0.37 us with C1
+xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=0.69 l=39.03
+xc11 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 9.1 pF, gain Cpz/C1 = 3.4 for a 0.85 V full-scale rise
 xc12 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc13 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc14 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc15 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc16 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* stage 2, complex pole pair
-xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wtail=20 wsource=80 wdrive=80 ccside=22.8 rzlen=3
+* stage 2, complex pole pair with gain 2.2
+* Rd draws vref/Rd from node2, which lifts stage2 to about 2.35 vref at idle, so stage 2 can fall 0.75 V.
+xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wsource=220 ccside=30 rzlen=5
 vprobe2 drive2 stage2 dc 0 ac {vac2}
 iprobe2 0 stage2 dc 0 ac {iac2}
-xra1 stage1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=47.84 $ 4 x 24.8 kohm, equal to Rb for unity gain
-xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xra4 ra3 node2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xrb1 node2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xrb4 rb3 stage2 vss sky130_fd_pr__res_high_po w=0.69 l=47.84
-xrc1 node2 rc1 vss sky130_fd_pr__res_high_po w=0.69 l=45.41 $ 0.95 Rb, sets Q = 0.67
-xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
-xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
-xrc4 rc3 sum2 vss sky130_fd_pr__res_high_po w=0.69 l=45.41
-xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 Cf2, sets Q with Rc
+xra stage1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=24.94 $ 13.3 kohm, Rb / 2.2
+xrb1 node2 rb vss sky130_fd_pr__res_high_po w=0.69 l=27.58 $ 2 x 14.6 kohm
+xrb2 rb stage2 vss sky130_fd_pr__res_high_po w=0.69 l=27.58
+xrc node2 sum2 vss sky130_fd_pr__res_high_po w=0.69 l=24.48 $ 13.0 kohm, low for noise, sets Q = 0.67 with Cx
+xrd1 node2 rd vss sky130_fd_pr__res_high_po w=0.69 l=20.00 $ 2 x 10.8 kohm, Rb / 1.35 for a 0.7 V level shift
+xrd2 rd vss vss sky130_fd_pr__res_high_po w=0.69 l=20.00
+xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 51 pF, sets Q with Rc
 xcx2 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx3 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx4 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one unit, sets f0 = 450 kHz with Rb and Rc
+xcx5 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx6 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx7 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx8 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx9 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx10 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx11 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx12 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx13 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx14 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx15 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx16 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx17 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx18 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx19 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx20 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx21 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx22 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx23 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx24 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx25 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx26 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx27 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx28 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.5 pF, sets f0 = 490 kHz with Rb and Rc
+xcf2_2 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* stage 3, real pole
-xota3 vdd vss vref sum3 drive3 ib3 shaper_ota3
-vprobe3 drive3 out dc 0 ac {vac3}
-iprobe3 0 out dc 0 ac {iac3}
-xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=10.11 $ gain 3.49 with R3, sets the full-scale peak
-xr3 sum3 out vss sky130_fd_pr__res_high_po w=0.69 l=38.41 $ 20.0 kohm, 0.40 us with C3
-xc31 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
-xc32 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc33 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc34 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc35 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc36 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc37 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc38 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc39 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc310 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc311 sum3 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* stage 3, real pole with gain 1.4
+* Rt takes the level shift back out. Rt / R3in equals Rd / Rb and both currents scale with vref, so the baseline stays put.
+xota3 vdd vss vref sum3 probe3 ib3 shaper_ota3
+vprobe3 probe3 drive3 dc 0 ac {vac3}
+iprobe3 0 drive3 dc 0 ac {iac3}
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=24.75 $ 13.2 kohm, sets the full-scale peak
+xrt sum3 vss vss sky130_fd_pr__res_high_po w=0.69 l=17.91 $ 9.7 kohm, R3in Rd / Rb
+xr3 sum3 drive3 vss sky130_fd_pr__res_high_po w=0.69 l=35.18 $ 18.4 kohm, 0.37 us with C3
+xc31 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
+xc32 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc33 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc34 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc35 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc36 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc37 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc38 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc39 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc310 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc311 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* output filter
+* The 3 MHz pole removes OTA3's output and bias noise above the shaping band.
+xrout drive3 out vss sky130_fd_pr__res_high_po w=0.69 l=3.9 $ 2.7 kohm
+xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF
+xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout3 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout4 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout5 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout6 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout7 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout8 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout9 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout10 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout11 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 cw_sum1 sum1 vss 50f $ wire estimate
 cw_sum2 sum2 vss 30f $ wire estimate
-cw_node2 node2 vss 30f $ wire estimate
+cw_node2 node2 vss 50f $ wire estimate
 cw_sum3 sum3 vss 50f $ wire estimate
-cw_out out vss 50f $ wire estimate
+cw_drive3 drive3 vss 50f $ wire estimate
+cw_out out vss 30f $ wire estimate
 .ends
 
 * probe drive, one loop at a time
@@ -119,15 +157,14 @@ foreach n 1 2 3
   reset
   ac dec 20 1k 1g
   if $n = 1
-    let vy = v(xshaper.stage1)
+    let tv = -v(xshaper.drive1)/v(xshaper.stage1)
   end
   if $n = 2
-    let vy = v(xshaper.stage2)
+    let tv = -v(xshaper.drive2)/v(xshaper.stage2)
   end
   if $n = 3
-    let vy = v(out)
+    let tv = -v(xshaper.probe3)/v(xshaper.drive3)
   end
-  let tv = -v(xshaper.drive$n)/vy
   set voltageplot = $curplot
   alterparam vac$n = 0
   alterparam iac$n = 1

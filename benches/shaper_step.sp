@@ -91,6 +91,9 @@ echo "baseline_v = $&baseline_v"
 echo "supply_ua = $&supply_ua"
 echo "stage1_rise_mv = $&stage1_rise_mv"
 echo "stage2_fall_mv = $&stage2_fall_mv"
+echo "stage1_top_v = $&stage1top"
+echo "stage2_low_v = $&stage2low"
+echo "out_top_v = $&top"
 set fullpeak = $&peak
 
 * run an event of 1% of full scale

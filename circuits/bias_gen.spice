@@ -35,10 +35,14 @@ xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* reference filter, about 4 kHz
+* reference filter, about 400 Hz
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
-* the core's noise must be gone well below the shaping band.
-xrf vraw vref vss sky130_fd_pr__res_high_po w=0.35 l=1120
+* the core's noise must be gone well below the shaping band. vref feeds only gates, so the
+* 10 Mohm drops nothing.
+xrf0 vraw vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xrf1 vref_1 vref_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xrf2 vref_2 vref_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xrf3 vref_3 vref vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

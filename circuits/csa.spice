@@ -4,8 +4,8 @@
 
 * Input device and fold
 xinput fold in vdd vdd sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
-xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=960 l=4 nf=60 ad=278.4 as=278.4 pd=977.4 ps=977.4 ; 60 fingers of the reference
-xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=3.42 ; 0.6 V drop, its 4kT/R sets the sink noise
+xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=768 l=4 nf=48 ad=222.72 as=222.72 pd=781.92 ps=781.92 ; 48 fingers of the reference
+xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 0.6 V drop, its 4kT/R sets the sink noise
 xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; low gate-source drop lets the fold node sit high
 
 * Cascoded load
@@ -50,7 +50,7 @@ xrf_sw_n rf_extra gain_n out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xrf_sw_p rf_extra gain out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compensation at node B
-xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 13 units of 1.818 pF, crossing near 2 MHz
+xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 10 units of 1.818 pF, crossing near 2 MHz
 xcc1 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -60,12 +60,9 @@ xcc6 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc7 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc8 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc9 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc10 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc11 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc12 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Add compensation in low gain
-xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 32 units, total grows 3.4 times with the feedback factor
+xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 26 units, total grows 3.6 times with the feedback factor
 xcc_extra1 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra2 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra3 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -91,12 +88,6 @@ xcc_extra22 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra23 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra24 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra25 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra26 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra27 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra28 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra29 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra30 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra31 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_sw comp_extra gain_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; switch on the ground side, full gate drive
 
 * Gain inverter
@@ -105,7 +96,7 @@ xinv_p gain_n gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 * Bias reference
 xref ib ib ref_src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA from the bias generator
-xref_deg ref_src vss vss sky130_fd_pr__res_high_po w=1.41 l=276.32 ; 60 times the sink resistor
+xref_deg ref_src vss vss sky130_fd_pr__res_high_po w=1.41 l=276.32 ; 48 times the sink resistor
 
 * Filter the sink bias
 * The sink copies ib 60 times, so its gate filter must end near 1 kHz. Its resistor must also be large,

@@ -4,8 +4,18 @@
 
 * bias mirror
 xmnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode
-xmnm pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA per um reference
+xmnm pdiode ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
+xmpb pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA per um reference
+
+* filter the PMOS bias
+* The bias generator's noise would otherwise ride on the output source current.
+xrfb0 pdiode pbias_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 $ 5 Mohm with 9 pF, near 4 kHz
+xrfb1 pbias_1 pbias vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xcfb0 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfb1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfb2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfb3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfb4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input stage
 * The NMOS load is degenerated because undegenerated it added as much noise as the input pair.

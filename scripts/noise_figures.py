@@ -22,9 +22,9 @@ GROUPS = {
     "rpz": ("xshaper.xrpz", "rnoise_rpz"),
     "r1": ("xshaper.xr1a", "xshaper.xr1b"),
     "ota1": ("xshaper.xota1.",),
-    "stage2": ("xshaper.xota2.", "xshaper.xra", "xshaper.xrb", "xshaper.xrc"),
+    "stage2": ("xshaper.xota2.", "xshaper.xra", "xshaper.xrb", "xshaper.xrc", "xshaper.xrd"),
     "ota3": ("xshaper.xota3.",),
-    "r3": ("xshaper.xr3.", "xshaper.xr3in."),
+    "r3": ("xshaper.xr3.", "xshaper.xr3in.", "xshaper.xrt.", "xshaper.xrout."),
     "bias": ("xbias.",),
     "detector": ("xpd.",),
 }
