@@ -39,6 +39,10 @@ cread read 0 20f
 creset reset 0 20f
 cvalid valid 0 20f
 
+* start the operating point near the amplifier's idle level, so that no Newton step puts
+* volts across the res_xhigh_po discharge resistor, whose voltage coefficient then overflows
+.nodeset v(det)=0.8 v(xdut.csa_out)=0.8
+
 .control
 save v(out) v(valid) v(xdut.shaper_out) i(vdd) v(vdd)
 tran 2n 69u

@@ -26,6 +26,10 @@ xcsa vdd 0 in out gain ib csa
 iinject_in 0 in dc 0 ac 0
 iinject_out 0 out dc 0 ac 0
 
+* start the operating point near the amplifier's idle level, so that no Newton step puts
+* volts across the res_xhigh_po discharge resistor, whose voltage coefficient then overflows
+.nodeset v(in)=0.8 v(out)=0.8
+
 .control
 save v(in) v(out)
 foreach select 0 1

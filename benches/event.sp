@@ -39,6 +39,10 @@ cvalid valid 0 20f
 
 .param gain=0 charge=4.45p
 
+* start the operating point near the amplifier's idle level, so that no Newton step puts
+* volts across the res_xhigh_po discharge resistor, whose voltage coefficient then overflows
+.nodeset v(det)=0.8 v(xdut.csa_out)=0.8
+
 .control
 save v(out) v(valid) v(xdut.shaper_out)
 tran 2n 9u

@@ -40,6 +40,10 @@ gnoise_rf det csa_out noise_rf 0 {1/rf_body}
 rnoise_rpz noise_rpz 0 {rpz_body}
 gnoise_rpz csa_out xshaper.sum1 noise_rpz 0 {1/rpz_body}
 
+* start the operating point near the amplifier's idle level, so that no Newton step puts
+* volts across the res_xhigh_po discharge resistor, whose voltage coefficient then overflows
+.nodeset v(det)=0.8 v(csa_out)=0.8
+
 .control
 * spectrum and contributions by instance
 op

@@ -28,6 +28,11 @@ cheld held 0 2p
 
 .param gain=0 charge=4.45p
 
+* start the operating point near the amplifier's idle level
+* Without it, a Newton step can put volts across the res_xhigh_po discharge resistor, whose
+* voltage coefficient then overflows and ngspice reports an error before gmin stepping recovers.
+.nodeset v(det)=0.8 v(csa_out)=0.8
+
 .control
 save v(shaper_out) v(csa_out)
 
