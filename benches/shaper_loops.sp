@@ -89,8 +89,8 @@ xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xota3 vdd vss vref sum3 probe3 ib3 shaper_ota3
 vprobe3 probe3 drive3 dc 0 ac {vac3}
 iprobe3 0 drive3 dc 0 ac {iac3}
-xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=24.75 $ 13.2 kohm, sets the full-scale peak
-xrt sum3 vss vss sky130_fd_pr__res_high_po w=0.69 l=17.91 $ 9.7 kohm, R3in Rd / Rb
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=0.69 l=23.9 $ 12.8 kohm, sets the full-scale peak
+xrt sum3 vss vss sky130_fd_pr__res_high_po w=0.69 l=17.29 $ 9.4 kohm, R3in Rd / Rb
 xr3 sum3 drive3 vss sky130_fd_pr__res_high_po w=0.69 l=35.18 $ 18.4 kohm, 0.37 us with C3
 xc31 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
 xc32 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
