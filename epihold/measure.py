@@ -96,3 +96,17 @@ def read_table(path, columns):
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path}: expected {columns} column pairs, found shape {data.shape}")
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def run_figures(name, body):
+    """Run a figure script's body on the bench's run folder; any unreadable input fails it."""
+    import os
+    import sys
+    from pathlib import Path
+
+    try:
+        body(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

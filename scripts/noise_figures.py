@@ -2,13 +2,12 @@
 """Equivalent noise charge and its contributions from the noise bench."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from epihold.measure import ELECTRON, MeasureError, enc_electrons, read_table  # noqa: E402
+from epihold.measure import ELECTRON, MeasureError, enc_electrons, read_table, run_figures  # noqa: E402
 
 CHARGE_PER_MEV = 44.5e-15
 
@@ -60,36 +59,30 @@ def read_totals(path):
     return overall, totals
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        log = (folder / "run.log").read_text()
-        found = re.findall(r"^peak_per_mev_v\s*=\s*(\S+)", log, re.M)
-        if len(found) != 1:
-            raise MeasureError("run.log holds no single peak_per_mev_v")
-        volts_per_electron = float(found[0]) * ELECTRON / CHARGE_PER_MEV
-        freq, density = read_table(folder / "noise_spectrum.txt", 1)
-        enc = enc_electrons(freq, density, volts_per_electron)
-        overall, totals = read_totals(folder / "noise_totals.txt")
-        parts = leaves(totals)
-        summed = math.sqrt(sum(value ** 2 for value in parts.values()))
-        if abs(summed / overall - 1) > 0.02:
-            raise MeasureError(f"contributions add up to {summed:.4g} V, the total is {overall:.4g} V")
-        if abs(overall / volts_per_electron / enc - 1) > 0.02:
-            raise MeasureError("ngspice's integral and the spectrum's disagree by more than 2%")
-        print(f"enc_e = {enc:.2f}")
-        grouped = {}
-        for name, value in parts.items():
-            group = group_of(name)
-            grouped[group] = grouped.get(group, 0.0) + value ** 2
-        for group in [*GROUPS, "other"]:
-            if group in grouped:
-                print(f"enc_{group}_e = {math.sqrt(grouped[group]) / volts_per_electron:.2f}")
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"noise_figures: {error}", file=sys.stderr)
-        return 1
-    return 0
+def figures(folder):
+    log = (folder / "run.log").read_text()
+    found = re.findall(r"^peak_per_mev_v\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise MeasureError("run.log holds no single peak_per_mev_v")
+    volts_per_electron = float(found[0]) * ELECTRON / CHARGE_PER_MEV
+    freq, density = read_table(folder / "noise_spectrum.txt", 1)
+    enc = enc_electrons(freq, density, volts_per_electron)
+    overall, totals = read_totals(folder / "noise_totals.txt")
+    parts = leaves(totals)
+    summed = math.sqrt(sum(value ** 2 for value in parts.values()))
+    if abs(summed / overall - 1) > 0.02:
+        raise MeasureError(f"contributions add up to {summed:.4g} V, the total is {overall:.4g} V")
+    if abs(overall / volts_per_electron / enc - 1) > 0.02:
+        raise MeasureError("ngspice's integral and the spectrum's disagree by more than 2%")
+    print(f"enc_e = {enc:.2f}")
+    grouped = {}
+    for name, value in parts.items():
+        group = group_of(name)
+        grouped[group] = grouped.get(group, 0.0) + value ** 2
+    for group in [*GROUPS, "other"]:
+        if group in grouped:
+            print(f"enc_{group}_e = {math.sqrt(grouped[group]) / volts_per_electron:.2f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_figures("noise_figures", figures))

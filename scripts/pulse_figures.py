@@ -1,20 +1,19 @@
 #!/usr/bin/env python3
 """Peaking time and return to baseline from the pulse bench's waveforms."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from epihold.measure import MeasureError, read_table, return_pct  # noqa: E402
+from epihold.measure import MeasureError, read_table, return_pct, run_figures  # noqa: E402
 
 CHARGE_MIDDLE = 2.011e-6
 FILES = ("pulse_low.txt", "pulse_high.txt")
 
 
-def figures(time, shaper):
+def pulse(time, shaper):
     before = (time > CHARGE_MIDDLE - 0.5e-6) & (time < CHARGE_MIDDLE - 0.02e-6)
     if not np.any(before):
         raise MeasureError("no baseline before the charge")
@@ -24,21 +23,15 @@ def figures(time, shaper):
     return baseline, peak_time - CHARGE_MIDDLE, return_pct(time[after], shaper[after], baseline)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        for name in FILES:
-            time, shaper, _ = read_table(folder / name, 2)
-            baseline, peaking, back = figures(time, shaper)
-            print(f"baseline_v = {baseline:.5f}")
-            print(f"peak_mv = {(shaper.max() - baseline) * 1e3:.3f}")
-            print(f"peaking_us = {peaking * 1e6:.4f}")
-            print(f"return_pct = {back:.4f}")
-    except MeasureError as error:
-        print(f"pulse_figures: {error}", file=sys.stderr)
-        return 1
-    return 0
+def figures(folder):
+    for name in FILES:
+        time, shaper, _ = read_table(folder / name, 2)
+        baseline, peaking, back = pulse(time, shaper)
+        print(f"baseline_v = {baseline:.5f}")
+        print(f"peak_mv = {(shaper.max() - baseline) * 1e3:.3f}")
+        print(f"peaking_us = {peaking * 1e6:.4f}")
+        print(f"return_pct = {back:.4f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_figures("pulse_figures", figures))

@@ -1,0 +1,94 @@
+# epihold
+
+epihold is one linear readout channel of a 16-channel silicon-strip detector chip for heavy-ion nuclear physics, built in SKY130 at 1.8 V. A charge packet from a strip is integrated by a PMOS-input folded-cascode charge amplifier, shaped into a CR-RC³ semi-Gaussian pulse, and held by a two-phase track/read peak detector with correlated double sampling. The detector presents the peak on `out` while `valid` is high. Full scale is 100 MeV in low gain and 25 MeV in high gain, and it gives a held peak 0.8 V above the shaper baseline.
+
+```
+             gain                                           vref
+              |                                              |
+ strip --> [csa] --> Cpz || Rpz --> [stage 1] --> [stage 2] --> [stage 3] --> [peak_detector] --> out
+  75 pF    folded     pole-zero      CR, OTA1     complex pair   real pole      track, read, reset
+           cascode                                 OTA2           OTA3 + RC         ^
+           follower      [bias_gen] feeds every block      clk, trigger --> [sequencer] --> valid
+```
+
+The peak detector stores its own offset with the peak. In track, the OTA's output current drives a diode-connected PMOS that is mirrored onto the hold capacitor CH, so CH is the loop's only integrator and CH settles at the input peak less the OTA offset. In read, the input is switched off and the OTA follows CH, which adds the same offset back. As reset ends, CH is stepped about 23 mV below the input, so track always starts by charging and the offset is stored whatever its sign.
+
+## Results
+
+Every figure below comes from `signoff run signoff/epihold.toml` on the schematic netlists of `circuits/` (no layout is extracted yet), at the corners in the next table. Held-peak error is the worst of 16 fixed-seed mismatch samples at each corner. A figure from an extracted layout or from the model will be marked as such.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Low-gain INL, 1 to 100 MeV (`linearity`) | at most 1% FS | 0.016% | 0.175% | 0.556% | met on the schematic |
+| Held-peak error, 16 samples (`pd_error`) | at most 3 mV | 1.20 mV | 2.20 mV | 1.91 mV | met on the schematic |
+| Peaking time, both gains (`pulse`) | 0.9 to 1.6 us | 1.24 us | 1.55 us | 0.99 us | met |
+| Return 5 us after the peak (`pulse`) | at most 1% | 0.028% | 0.031% | 0.076% | met |
+| ENC at 75 pF, high gain (`noise`) | at most 1500 e | 1256 e | 1179 e | 1348 e | met |
+| ENC, stretch (`noise`) | at most 1000 e | 1256 e | 1179 e | 1348 e | not met (stretch) |
+| Channel power (`channel`) | at most 3 mW, typical | 2.76 mW | | | met |
+| Gain error, worse gain (`channel`) | at most 5% typical, 15% corners | 2.2% | 10.8% | 5.9% | met |
+| Amplifier phase margin (`csa_loop`) | at least 45° | 75.0° | 75.2° | 74.6° | met |
+| Shaper phase margins (`shaper_loops`) | at least 45° | 61.2° | 70.6° | 54.2° | met |
+| Peak detector phase margin (`pd_loop`) | at least 45° | 30.5° | 34.3° | 26.0° | not met, at 15 nA |
+| Bias current after ramps (`startup`) | 5 to 20 uA | 9.43 uA | 7.08 uA | 12.62 uA | met |
+| Bias settling (`startup`) | at most 20 us | 0.10 us | 0.28 us | 0.00 us | met |
+| Model agreement | at most 1% FS | | | | the model is not written yet |
+| Sequencer bench, reset test, slack, routing | 0 failures, no negative slack | | | | not built yet |
+
+The held full-scale peaks at typical are 817.7 mV in low gain and 816.0 mV in high gain. The low-gain held peaks at 1, 3, 10, 30 and 100 MeV are 8.87, 25.2, 82.3, 245.6 and 817.7 mV at typical. The gain follows the MIM capacitance, which has no trim, so the full-scale peak moves from 714 mV at slow_cold to 847 mV at fast_hot. The typical gain is centred about 2% high to split that spread between the corners.
+
+The peak detector's track loop has at least 57° from 100 nA of rectifier current up to the full-scale edge, but only 26 to 34° at 15 nA, the current of the smallest (1 MeV) event. That row is open, with its reason, in `signoff/pending`.
+
+| Corner | Process | vdd | Temperature | Resistors and MIM |
+|---|---|---|---|---|
+| typical | tt | 1.8 V | 27 °C | typical |
+| slow_cold | ss | 1.7 V | -20 °C | high |
+| fast_hot | ff | 1.9 V | 70 °C | low |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| in | analog in | strip, DC-coupled to the amplifier's gate |
+| out | analog out | held peak, valid while `valid` is high, drives 2 pF |
+| gain | digital in | 1 selects high gain (25 MeV), 0 low gain (100 MeV), static during an event |
+| clk | digital in | sequencing clock, 20 MHz |
+| reset_n | digital in | asynchronous reset, active low, released synchronously |
+| trigger | digital in | event strobe, at least 60 ns wide |
+| valid | digital out | high from the ninth cycle of read to its end |
+
+The analog level `channel` has the ports vdd, vss, in, out, gain, track, read and reset. The sequencer drives track, read and reset into the peak detector's own CMOS drivers.
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| bias_gen | `circuits/bias_gen.spice` | beta multiplier on res_high_po with start-up, five 10 uA outputs and vref (0.55, 0.52 and 0.49 V at slow_cold, typical and fast_hot) |
+| csa | `circuits/csa.spice` | charge amplifier, Cf 3.7 or 14.8 pF, Rf Cf = 20 us |
+| shaper_ota, shaper_ota3 | `circuits/shaper_ota.spice`, `circuits/shaper_ota3.spice` | two-stage Miller OTAs of the shaper |
+| shaper | `circuits/shaper.spice` | level above the OTAs: pole-zero network and three stages |
+| peak_detector | `circuits/peak_detector.spice` | two-phase peak detector, one flat cell |
+| channel | `circuits/channel.spice` | level above every block |
+| sequencer | `rtl/sequencer.sv` | reset, track and read machine, 48 cycles of track, 40 of read, 8 of reset |
+
+The whole channel draws 1.53 mA at typical (the `channel` bench, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
+
+Full-scale events must be spaced by about 45 us or more when they follow each other for long. Closer events pile up at the amplifier's output, which recovers with a 20 us time constant (25 us at slow_cold), and at slow_cold the third of a train of events 6 us apart is clipped. No bench holds this spacing yet.
+
+## Using it
+
+You need the `signoff` command, the project's tested sign-off tool, as well as ngspice (with d_cosim and Icarus), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole channel with its sequencer at typical and prints the held peaks (`held_low_mv`, `held_high_mv`) |
+| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `signoff sim signoff/epihold.toml BENCH --corner typical` | runs one bench at one corner while you work |
+| `.ci/run` | installs the pinned Python packages and runs `make test`, as CI does |
+
+The benches are plain ngspice decks under `benches/`. `scripts/` holds the figures that the decks hand to Python (peaking time and return, ENC and its contributions by instance, the start-up settling time, and the five-energy transfer with its INL), built on `epihold/measure.py`. Every error, residual and return figure is a magnitude, and a worst-of figure is the largest magnitude.
+
+ngspice gives the body of `res_xhigh_po` no thermal noise, because the kit models it as a voltage-dependent resistor. The noise bench adds 4kT/R back for Rf and Rpz. `res_high_po` makes 4kT/R as it should.
+
+Design notes are in `doc/`: `doc/design_review.rst` tracks each finding of the plan's review, and `doc/failures/` holds one note for each design failure met, with its cause and fix.
