@@ -4,23 +4,23 @@
 
 * beta multiplier core
 * weak inversion, so the current is n Ut ln(4) / Rs
-xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn2a vp vn vs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; unit, weak inversion at 10 uA, long for matching
+xmn2a vp vn vs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; four units, ratio 4
 xmn2b vp vn vs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn2c vp vn vs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn2d vp vn vs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrs vs vss vss sky130_fd_pr__res_high_po w=1.41 l=24
-xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs vs vss vss sky130_fd_pr__res_high_po w=1.41 l=24 ; about 5.8 kohm, sets 9.4 uA at typical
+xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for output resistance
+xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror diode, same unit
 
 * start-up
 * weak pull-up holds the kick gate high until vn rises, then draws well under 1 uA
-xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmss kick vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsk vp kick vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, well under 1 uA
+xmss kick vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide, releases the kick at slow_cold
+xmsk vp kick vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only injects start-up current
 
 * block outputs, 10 uA each, same size as the core mirror
-xmo1 ib_csa vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1 ib_csa vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copies of the core unit
 xmo2 ib_sh1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo3 ib_sh2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo4 ib_sh3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,9 +28,9 @@ xmo5 ib_pd vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 
 * reference level
 * lvt diode falls with temperature and the PTAT drop on xrv rises, so vref stays near 0.5 V
-xmov vraw vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=34
-xmla vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmov vraw vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; core unit, PTAT current
+xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=34 ; PTAT share, tuned for vref near 0.5 V
+xmla vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; four units, falling drop with temperature
 xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -39,11 +39,11 @@ xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
 * the core's noise must be gone well below the shaping band. vref feeds only gates, so the
 * 10 Mohm drops nothing.
-xrf0 vraw vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xrf0 vraw vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; four of 2.5 Mohm with 40 pF
 xrf1 vref_1 vref_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xrf2 vref_2 vref_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xrf3 vref_3 vref vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 22 units, about 40 pF
 xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
