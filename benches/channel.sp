@@ -4,11 +4,12 @@
 .include ../circuits/channel.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 det out gain track read reset channel
+vdd_input vdd_input 0 {vdd}
+xdut vdd 0 vdd_input det out gain track read reset channel
 cout out 0 2p
 
-* detector, 75 pF with 20 ns charge pulses at 3 us and 63 us
-cdet det 0 75p
+* detector, 75 pF returned to the input device's source with 20 ns charge pulses at 3 us and 63 us
+cdet det vdd_input 75p
 idet 0 det pwl(0 0 3u 0 3.002u 222.5u 3.02u 222.5u 3.022u 0
 + 63u 0 63.002u 55.625u 63.02u 55.625u 63.022u 0)
 
@@ -44,7 +45,7 @@ cvalid valid 0 20f
 .nodeset v(det)=0.8 v(xdut.csa_out)=0.8
 
 .control
-save v(out) v(valid) v(xdut.shaper_out) i(vdd) v(vdd)
+save v(out) v(valid) v(xdut.shaper_out) i(vdd) i(vdd_input) v(vdd)
 tran 2n 69u
 
 * baselines and held peaks at the end of valid
@@ -62,8 +63,9 @@ echo "gain_error_pct = $&gain_error_high"
 
 * supply power averaged over the whole transient
 meas tran supply_avg avg i(vdd) from=1u to=69u
+meas tran input_avg avg i(vdd_input) from=1u to=69u
 meas tran supply_v find v(vdd) at=1u
-let power = -supply_avg * supply_v * 1000
+let power = -(supply_avg + input_avg) * supply_v * 1000
 echo "power_mw = $&power"
 .endc
 .end

@@ -4,6 +4,7 @@ Charge amplifier loop gain, both gains
 
 * Supply and bias
 vsupply vdd 0 {vdd}
+vsupply_input vdd_input 0 {vdd}
 xbias vdd 0 vref ib ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -13,12 +14,12 @@ vgain gain_drive 0 {vdd*gain_select}
 rgain gain_drive gain 1k
 
 * Detector and shaper input load
-cdetector in 0 75p
+cdetector in vdd_input 75p
 cpz out pz 30p
 rpz out pz 667k
 vpz pz 0 0.5
 
-xcsa vdd 0 in out gain ib csa
+xcsa vdd 0 vdd_input in out gain ib csa
 
 * Test currents
 * The loop closes inside the cell, so no series probe can be placed.

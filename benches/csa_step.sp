@@ -3,6 +3,7 @@ Charge amplifier full-scale steps
 * Supply and bias
 * The bias generator has a supply of its own, so supply_ua is the amplifier alone with ib.
 vsupply vdd 0 {vdd}
+vsupply_input vdd_input 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
 xbias vdd_bias 0 vref ib_source ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 vib ib_source ib 0
@@ -19,7 +20,7 @@ rgain gain_drive gain 1k
 
 * Detector, 100 MeV at 10 us then 25 MeV at 70 us
 * The charge flows into the input as a 20 ns pulse.
-cdetector in 0 75p
+cdetector in vdd_input 75p
 * Scale the charge with charge_scale to check linearity past full scale.
 .param charge_scale=1
 idetector 0 in pwl(0 0 10u 0 10.001u {222.5u*charge_scale} 10.02u {222.5u*charge_scale} 10.021u 0
@@ -30,16 +31,17 @@ cpz out pz 30p
 rpz out pz 667k
 vpz pz 0 0.5
 
-xcsa vdd 0 in out gain ib csa
+xcsa vdd 0 vdd_input in out gain ib csa
 
 .control
-save v(out) v(in) i(vsupply) i(vib)
+save v(out) v(in) i(vsupply) i(vsupply_input) i(vib)
 echo running transient, 120 us
 tran 2n 120u 0 20n
 
 * Idle level and supply current before the first event
 meas tran out_idle find v(out) at=9.9u
 meas tran supply_avg avg i(vsupply) from=5u to=9.9u
+meas tran input_avg avg i(vsupply_input) from=5u to=9.9u
 meas tran ib_avg avg i(vib) from=5u to=9.9u
 
 * Low gain step
@@ -72,7 +74,7 @@ meas tran t30_high when v(out)=$&level30_high rise=1 from=71u
 
 * Report figures
 let out_idle_v = out_idle
-let supply_ua = -supply_avg*1e6 + ib_avg*1e6
+let supply_ua = -(supply_avg + input_avg)*1e6 + ib_avg*1e6
 let ib_ua = ib_avg*1e6
 let step_low_mv = step_low*1e3
 let step_high_mv = step_high*1e3

@@ -4,11 +4,12 @@
 .include ../circuits/channel.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 det out gain track read reset channel
+vdd_input vdd_input 0 {vdd}
+xdut vdd 0 vdd_input det out gain track read reset channel
 cout out 0 2p
 
-* detector, 75 pF with a 20 ns charge pulse at 3 us
-cdet det 0 75p
+* detector, 75 pF returned to the input device's source with a 20 ns charge pulse at 3 us
+cdet det vdd_input 75p
 idet 0 det pwl(0 0 3u 0 3.002u {charge/20n} 3.02u {charge/20n} 3.022u 0)
 
 * static gain pin

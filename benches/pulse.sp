@@ -3,16 +3,17 @@
 .include ../circuits/shaper.spice
 
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
-xcsa vdd 0 det csa_out gain ib_csa csa
+xcsa vdd 0 vdd_input det csa_out gain ib_csa csa
 xshaper vdd 0 csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
 xpd vdd 0 shaper_out held track read reset ib_pd peak_detector
 cw_csa_out csa_out 0 60f
 cw_shaper_out shaper_out 0 60f
 cw_vref vref 0 150f
 
-* detector, 75 pF and a 20 ns charge pulse at 2 us
-cdet det 0 75p
+* detector, 75 pF returned to the input device's source and a 20 ns charge pulse at 2 us
+cdet det vdd_input 75p
 idet 0 det pwl(0 0 2u 0 2.002u {charge/20n} 2.02u {charge/20n} 2.022u 0)
 
 * gain pin and an idle peak detector

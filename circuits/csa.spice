@@ -1,9 +1,11 @@
 * Charge amplifier
 
-.subckt csa vdd vss in out gain ib
+.subckt csa vdd vss vdd_input in out gain ib
 
 * Input device and fold
-xinput fold in vdd vdd sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
+* The input device's source and well are the detector's AC return, on a pin of their own, so
+* that supply steps on vdd do not reach the input through the 75 pF detector.
+xinput fold in vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
 xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=768 l=4 nf=48 ad=222.72 as=222.72 pd=781.92 ps=781.92 ; 48 fingers of the reference
 xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 0.6 V drop, its 4kT/R sets the sink noise
 xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; low gate-source drop lets the fold node sit high
