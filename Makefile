@@ -4,9 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean
 
-all: rtl
+all: rtl layout
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # Compile the sequencer for ngspice's d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -14,6 +17,19 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Draw the peak detector from the kit's device generators
+layout: build/layout/peak_detector.gds
+
+build/layout/peak_detector.gds: layout/peak_detector.tcl circuits/peak_detector.spice
+	$(MAGIC) layout/peak_detector.tcl </dev/null
+	test -s $@
+
+# Picture of the drawn peak detector for the documents
+layout-png: doc/peak_detector_layout.png
+
+doc/peak_detector_layout.png: build/layout/peak_detector.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # Run the whole channel at typical and print the held peaks
 sim: rtl
@@ -25,7 +41,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(RUNS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
@@ -33,3 +49,7 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Run the shortest benches at the crossings of supply, temperature and passives, outside CI
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
