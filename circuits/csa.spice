@@ -11,8 +11,8 @@ xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 0.6 V drop,
 xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; low gate-source drop lets the fold node sit high
 
 * Cascoded load
-xload load_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=4 nf=8 ad=148.48 as=148.48 pd=514.32 ps=514.32 ; 8 fingers of the reference, low saturation voltage
-xcascode_p node_b pcas load_src vdd sky130_fd_pr__pfet_01v8 w=256 l=2 nf=8 ad=74.24 as=74.24 pd=258.32 ps=258.32 ; low drop for headroom at node B
+xload load_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1024 l=4 nf=16 ad=296.96 as=296.96 pd=1026.32 ps=1026.32 ; 8 reference units, low saturation voltage
+xcascode_p node_b pcas load_src vdd sky130_fd_pr__pfet_01v8 w=1024 l=2 nf=32 ad=296.96 as=296.96 pd=1026.32 ps=1026.32 ; weak inversion, low saturation voltage for headroom at node B
 
 * Follower
 xfollower vdd node_b out vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=507.84 ps=507.84 ; weak inversion, 0.55 V gate-source drop at 150 uA
@@ -128,9 +128,17 @@ xnsink_c16 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xnsink_c17 nsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS load reference
-xpref_sink pref nsink pref_src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half a reference unit
+* The sink's 0.6 V degeneration leaves no room under a PMOS diode at 1.7 V. The diode is
+* therefore opened, and a follower holds the sink's drain one gate-source drop above the load gate.
+xpref_sink pref_drain nsink pref_src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half a reference unit
 xpref_deg pref_src vss vss sky130_fd_pr__res_high_po w=0.35 l=127 ; same drop as the sink
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger
+xpref pref_drain pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; two load fingers
+xpref_lift vdd pref_drain pref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.5 V of lift at 4 uA
+xpref_pull pref vss vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 150 kohm, follower current
+xpref_comp0 pref_drain vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 4 MIM units, dominant pole of the reference loop
+xpref_comp1 pref_drain vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpref_comp2 pref_drain vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpref_comp3 pref_drain vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpbias_r0 pref pbias_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 10 Mohm with 25 pF to vdd
 xpbias_r1 pbias_1 pbias_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xpbias_r2 pbias_2 pbias_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
@@ -151,10 +159,10 @@ xpbias_c12 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpbias_c13 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS cascode bias
-xpcas_sink pcas_drop nsink pcas_src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half a reference unit
-xpcas_deg pcas_src vss vss sky130_fd_pr__res_high_po w=0.35 l=127 ; same drop as the sink
-xpcas_shift pcas_diode pcas_drop vss sky130_fd_pr__res_high_po w=0.35 l=50 ; sets the load drain voltage
-xpcas_diode pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode finger density
+* The sink copies the follower sink's reference without degeneration, so that it fits under pcas.
+xpcas_sink pcas_drop nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one follower sink finger
+xpcas_shift pcas_diode pcas_drop vss sky130_fd_pr__res_high_po w=0.35 l=68 ; sets the load drain voltage
+xpcas_diode pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; cascode finger density
 xpcas_r0 pcas_drop pcas vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm with 11 pF to vdd
 xpcas_c0 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 6 MIM units, 11 pF
 xpcas_c1 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -164,7 +172,7 @@ xpcas_c4 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_c5 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * NMOS cascode bias
-xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 5 uA
+xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 5 uA
 xncas_diode ncas_raw ncas_raw ncas_shift vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode density
 xncas_shift ncas_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=190 ; sets the fold node
 xncas_r0 ncas_raw ncas_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 5 Mohm with 14 pF, the fold node follows this gate
@@ -179,7 +187,7 @@ xncas_c6 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xncas_c7 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Bias the follower sink
-xfref_src fref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 5 uA
+xfref_src fref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 5 uA
 xfref fref fref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one sink finger
 xnfollow_r fref nfollow vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm
 xnfollow_c0 nfollow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,0 +1,45 @@
+* charge amplifier saturation margins at the operating point
+
+vsupply vdd 0 {vdd}
+vsupply_input vdd_input 0 {vdd}
+xbias vdd 0 vref ib ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
+xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* high gain, detector and shaper input load
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
+cdetector in vdd_input 75p
+cpz out pz 30p
+rpz out pz 667k
+vpz pz 0 0.5
+
+xcsa vdd 0 vdd_input in out gain ib csa
+
+.nodeset v(in)=0.8 v(out)=0.8
+
+.control
+op
+
+* margin is vds less vdsat, both as magnitudes
+* The probes name the schematic's instances, which the cell keeps while it has no layout.
+let pcas_sink = abs(@m.xcsa.xpcas_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xpcas_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let pref_sink = abs(@m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let load = abs(@m.xcsa.xload.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xload.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_p = abs(@m.xcsa.xcascode_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xcascode_p.msky130_fd_pr__pfet_01v8[vdsat])
+let fold_sink = abs(@m.xcsa.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let sinks = (pcas_sink + pref_sink - abs(pcas_sink - pref_sink)) / 2
+let bias_current_ua = 1e6 * @m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[id]
+
+* report figures
+echo "pcas_sink_margin_v = $&pcas_sink"
+echo "pref_sink_margin_v = $&pref_sink"
+echo "sink_margin_v = $&sinks"
+echo "load_margin_v = $&load"
+echo "cascode_p_margin_v = $&cascode_p"
+echo "fold_sink_margin_v = $&fold_sink"
+echo "pref_current_ua = $&bias_current_ua"
+.endc
+.end
