@@ -33,3 +33,10 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Ramp bias and charge amplifier up once at each corner, outside CI
+.PHONY: powerup
+powerup:
+	@for corner in typical slow_cold fast_hot; do \
+	    signoff sim powerup/powerup.toml powerup --corner $$corner; \
+	done
