@@ -53,3 +53,10 @@ clean:
 # Run the shortest benches at the crossings of supply, temperature and passives, outside CI
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
+
+# Ramp bias and charge amplifier up once at each corner, outside CI
+.PHONY: powerup
+powerup:
+	@for corner in typical slow_cold fast_hot; do \
+	    signoff sim powerup/powerup.toml powerup --corner $$corner; \
+	done
