@@ -1,9 +1,16 @@
 Peak detector held-peak error
 
-* corner baseline, peaking time and full scale
-* The deck cannot see the corner name, so the supply tells it: 1.7 V slow_cold, 1.8 V typical, 1.9 V fast_hot.
+* baseline from the bench's own vref
+* The shaper's baseline follows vref, so the source takes it from the bias generator here. The
+* line fits the shaper's baselines of 0.455, 0.532 and 0.385 V at typical, slow_cold and fast_hot
+* against vref of 0.517, 0.548 and 0.492 V in this bench; refit it when the shaper's levels move.
+.param base_offset=-0.909
+.param base_slope=2.633
+
+* peaking time and full scale
+* These two still follow the supply, because the deck cannot see the corner name: 1.7 V is taken
+* as slow_cold, 1.8 V as typical and 1.9 V as fast_hot, also at a crossing of supply and temperature.
 * The large case is 800 mV or the corner's own full-scale shaper peak, whichever is larger.
-.param base={vdd < 1.75 ? 0.533 : (vdd < 1.85 ? 0.460 : 0.384)}
 .param peaking={vdd < 1.75 ? 1.53u : (vdd < 1.85 ? 1.24u : 0.99u)}
 .param a_large={vdd < 1.85 ? 0.8 : 0.872}
 .param a_small=8m
@@ -26,7 +33,7 @@ xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 cvref vref 0 1p
 
 * shaper output model
-bsrc src 0 v = base + a_small*crrc((time-t_small)/peaking) + a_large*crrc((time-t_large)/peaking)
+bsrc src 0 v = base_offset + base_slope*v(vref) + a_small*crrc((time-t_small)/peaking) + a_large*crrc((time-t_large)/peaking)
 rsrc src in 1k
 
 * phase controls, track from 350 ns into each pulse, 2 ns edges
@@ -52,7 +59,7 @@ cload out 0 2p
 
 .control
 option noinit
-save v(src) v(out) i(vdd_pd) i(vib)
+save v(src) v(out) v(xpd.hold) v(vref) i(vdd_pd) i(vib)
 echo "pd_error: running three cases"
 tran 1n 17.5u 0 4n
 echo "pd_error: transient done"
@@ -64,6 +71,10 @@ let out_large = 1e6
 let peak_none = 1e6
 let peak_small = 1e6
 let peak_large = 1e6
+let hold_none = 1e6
+let hold_small = 1e6
+let hold_large = 1e6
+let vref_level = 1e6
 let supply = 1e6
 let bias = 1e6
 
@@ -71,6 +82,12 @@ let bias = 1e6
 meas tran out_none find v(out) at=5.795u
 meas tran out_small find v(out) at=11.795u
 meas tran out_large find v(out) at=17.295u
+
+* hold just before each track window closes
+meas tran hold_none find v(xpd.hold) at=3.745u
+meas tran hold_small find v(xpd.hold) at=9.745u
+meas tran hold_large find v(xpd.hold) at=15.245u
+meas tran vref_level find v(vref) at=0.9u
 
 * input peak over each track window
 * Take the peak behind the 1 kohm, because the detector's own switching kicks its input node
@@ -85,6 +102,7 @@ meas tran bias avg i(vib) from=0.2u to=0.9u
 
 let found = abs(out_none) lt 1e5 & abs(out_small) lt 1e5 & abs(out_large) lt 1e5
 let found = found & abs(peak_none) lt 1e5 & abs(peak_small) lt 1e5 & abs(peak_large) lt 1e5
+let found = found & abs(hold_none) lt 1e5 & abs(hold_small) lt 1e5 & abs(hold_large) lt 1e5
 if found
   let error_none_mv = 1000*(out_none - peak_none)
   let error_small_mv = 1000*(out_small - peak_small)
@@ -94,8 +112,43 @@ if found
   echo "error_small_mv = $&error_small_mv"
   echo "error_large_mv = $&error_large_mv"
   echo "error_mv = $&error_mv"
+
+  * split the error into the lag at the end of track and the step as read starts
+  let lag_none_mv = 1000*(hold_none - peak_none)
+  let lag_small_mv = 1000*(hold_small - peak_small)
+  let lag_large_mv = 1000*(hold_large - peak_large)
+  let read_step_none_mv = 1000*(out_none - hold_none)
+  let read_step_small_mv = 1000*(out_small - hold_small)
+  let read_step_large_mv = 1000*(out_large - hold_large)
+  echo "lag_none_mv = $&lag_none_mv"
+  echo "lag_small_mv = $&lag_small_mv"
+  echo "lag_large_mv = $&lag_large_mv"
+  echo "read_step_none_mv = $&read_step_none_mv"
+  echo "read_step_small_mv = $&read_step_small_mv"
+  echo "read_step_large_mv = $&read_step_large_mv"
+
+  * keep the sign of the largest of the three cases
+  let lag_mv = lag_none_mv
+  if abs(lag_small_mv) gt abs(lag_mv)
+    let lag_mv = lag_small_mv
+  end
+  if abs(lag_large_mv) gt abs(lag_mv)
+    let lag_mv = lag_large_mv
+  end
+  let read_step_mv = read_step_none_mv
+  if abs(read_step_small_mv) gt abs(read_step_mv)
+    let read_step_mv = read_step_small_mv
+  end
+  if abs(read_step_large_mv) gt abs(read_step_mv)
+    let read_step_mv = read_step_large_mv
+  end
+  echo "lag_mv = $&lag_mv"
+  echo "read_step_mv = $&read_step_mv"
 else
   echo "pd_error: a measure failed, no figure"
+end
+if abs(vref_level) lt 1e5
+  echo "vref_v = $&vref_level"
 end
 if abs(supply) lt 1e5 & abs(bias) lt 1e5
   let ib_ua = 1e6*bias
