@@ -50,5 +50,31 @@ alterparam charge=1.1125p
 reset
 tran 2n 25u
 wrdata pulse_high.txt v(shaper_out) v(csa_out)
+
+* save the levels that bound each shaper amplifier
+save v(vdd) v(xshaper.stage1) v(xshaper.stage2) v(xshaper.drive3)
++ v(xshaper.xota1.tail) v(xshaper.xota1.first) v(xshaper.xota1.mirror)
++ v(xshaper.xota2.tail) v(xshaper.xota2.first) v(xshaper.xota2.mirror)
++ v(xshaper.xota3.tail) v(xshaper.xota3.first) v(xshaper.xota3.mirror)
+
+* low gain, 110 MeV
+alterparam gain=0
+alterparam charge=4.895p
+reset
+tran 2n 12u
+wrdata headroom_low.txt v(vdd) v(xshaper.stage1) v(xshaper.stage2) v(xshaper.drive3)
++ v(xshaper.xota1.tail) v(xshaper.xota1.first) v(xshaper.xota1.mirror)
++ v(xshaper.xota2.tail) v(xshaper.xota2.first) v(xshaper.xota2.mirror)
++ v(xshaper.xota3.tail) v(xshaper.xota3.first) v(xshaper.xota3.mirror)
+
+* high gain, 27.5 MeV
+alterparam gain=1
+alterparam charge=1.22375p
+reset
+tran 2n 12u
+wrdata headroom_high.txt v(vdd) v(xshaper.stage1) v(xshaper.stage2) v(xshaper.drive3)
++ v(xshaper.xota1.tail) v(xshaper.xota1.first) v(xshaper.xota1.mirror)
++ v(xshaper.xota2.tail) v(xshaper.xota2.first) v(xshaper.xota2.mirror)
++ v(xshaper.xota3.tail) v(xshaper.xota3.first) v(xshaper.xota3.mirror)
 .endc
 .end

@@ -3,7 +3,7 @@
 * Defaults are the stage 1 sizes. Stage 2 passes its own output and compensation sizes.
 * wtail, wsource: PMOS mirror widths at 1 uA per um from the 10 um bias diode
 * ccside: side of each of the four Cc units, sets the gain-bandwidth
-.subckt shaper_ota vdd vss inp inn out ib wtail=60 wpair=400 lpair=1.5 wsource=180 wdrive=80 ldrive=4 ccside=16 rzlen=4
+.subckt shaper_ota vdd vss inp inn out ib wtail=60 wpair=400 lpair=1.5 wsource=180 wdrive=160 ldrive=2 ccside=16 rzlen=4
 
 * bias mirror
 xmnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode
@@ -31,7 +31,7 @@ xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=160 l=4 ad=46.4 as=4
 xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=5 $ matches xrsa
 
 * output stage
-xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w={wdrive} l={ldrive} ad={wdrive*0.29} as={wdrive*0.29} pd={2*(wdrive+0.29)} ps={2*(wdrive+0.29)} $ long for output-stage gain
+xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w={wdrive} l={ldrive} ad={wdrive*0.29} as={wdrive*0.29} pd={2*(wdrive+0.29)} ps={2*(wdrive+0.29)} $ wide and short for a low gate level, keeps xmpc 100 mV out of triode
 xmps out pbias vdd vdd sky130_fd_pr__pfet_01v8 w={wsource} l=1 ad={wsource*0.29} as={wsource*0.29} pd={2*(wsource+0.29)} ps={2*(wsource+0.29)} $ sources the Cpz edge current
 
 * Miller compensation

@@ -5,7 +5,7 @@
 * bias mirror
 xmnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA input diode
 xmnm pdiode ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
-xmpb pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA per um reference
+xmpb pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 uA per um, low saturation voltage at the output
 
 * filter the PMOS bias
 * The bias generator's noise would otherwise ride on the output source current.
@@ -19,17 +19,17 @@ xcfb4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input stage
 * The NMOS load is degenerated because undegenerated it added as much noise as the input pair.
-xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 150 uA tail for input noise
+xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 160 uA tail for input noise
 xmpa mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ widest finger, highest gm/Id
 xmpc first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches xmpa
-xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for low Vgs
+xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide for low Vgs, keeps xmpa 100 mV out of triode
 xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ degeneration, 0.11 V
-xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmna
+xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches xmna
 xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ matches xrsa
 
 * output stage
-xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=3 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ sized for balance with the degenerated load
-xmps out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=1 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ 120 uA, above the C3 and Cc edge current
+xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ low Vgs keeps xmpc 100 mV out of triode
+xmps out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 200 uA, twice the C3, Cc and Cout current at full-scale slope
 
 * Miller compensation
 xrz first zero vss sky130_fd_pr__res_high_po w=0.69 l=2.5 $ sets the loop crossing near 10 MHz
