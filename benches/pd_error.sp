@@ -1,5 +1,8 @@
 Peak detector held-peak error
 
+* The bias generator stays a schematic where the detector is drawn alone.
+.include ../circuits/bias_gen.spice
+
 * baseline from the bench's own vref
 * The shaper's baseline follows vref, so the source takes it from the bias generator here. The
 * line fits the shaper's baselines of 0.455, 0.532 and 0.385 V at typical, slow_cold and fast_hot

@@ -99,11 +99,5 @@ xdk1p kick_off reset_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=
 xdk2n kick kick_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slows the step
 xdk2p kick kick_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire estimates
-cw_hold hold vss 20f $ wire estimate
-cw_minus minus vss 20f $ wire estimate
-cw_amp amp vss 20f $ wire estimate
-cw_diode diode vss 10f $ wire estimate
-cw_out out vss 50f $ wire estimate
 
 .ends peak_detector
