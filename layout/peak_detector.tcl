@@ -17,7 +17,6 @@ if {[catch {
     set row_gap 300
     set track_pitch 160
     set track_width 80
-    set via_size 56
     set cut1 52
     set pad_high 64
     set drop_width 56

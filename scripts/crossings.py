@@ -42,8 +42,9 @@ def benches_in(config):
 
 def command(config, bench, corner, at=None, samples=None):
     words = ["signoff", "sim", config, bench, "--corner", corner]
-    if at:
-        words += ["--at", at]
+    for setting in (at or "").split(","):
+        if setting:
+            words += ["--at", setting]
     if samples:
         words += ["--samples", str(samples)]
     return words
