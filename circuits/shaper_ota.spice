@@ -26,9 +26,9 @@ xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=1 ad={wtail*0.29} as
 xmpa mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={wpair*0.29} as={wpair*0.29} pd={2*(wpair+0.29)} ps={2*(wpair+0.29)} $ near weak inversion for gm
 xmpc first inp tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={wpair*0.29} as={wpair*0.29} pd={2*(wpair+0.29)} ps={2*(wpair+0.29)} $ matches xmpa
 xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 $ long and wide for low 1/f noise and a low gate level
-xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=5 $ degeneration, about 0.1 V
+xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ degeneration, about 70 mV
 xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 $ matches xmna
-xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=5 $ matches xrsa
+xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ matches xrsa
 
 * output stage
 xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w={wdrive} l={ldrive} ad={wdrive*0.29} as={wdrive*0.29} pd={2*(wdrive+0.29)} ps={2*(wdrive+0.29)} $ wide and short for a low gate level, keeps xmpc 100 mV out of triode

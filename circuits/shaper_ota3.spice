@@ -22,10 +22,10 @@ xcfb4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 160 uA tail for input noise
 xmpa mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ widest finger, highest gm/Id
 xmpc first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches xmpa
-xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ wide for low Vgs, keeps xmpa 100 mV out of triode
-xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ degeneration, 0.11 V
-xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ matches xmna
-xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ matches xrsa
+xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58 $ wide for low Vgs, keeps xmpa 100 mV out of triode
+xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=1 $ degeneration, 55 mV
+xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58 $ matches xmna
+xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=1 $ matches xrsa
 
 * output stage
 xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ low Vgs keeps xmpc 100 mV out of triode
