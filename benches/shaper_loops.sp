@@ -35,8 +35,8 @@ xcpz17 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xota1 vdd vss vref sum1 drive1 ib1 shaper_ota
 vprobe1 drive1 stage1 dc 0 ac {vac1}
 iprobe1 0 stage1 dc 0 ac {iac1}
-xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=2 l=115.24 $ 2 x 20.4 kohm, 0.37 us with C1
-xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=2 l=115.24
+xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=2 l=111.44 $ 2 x 19.7 kohm, 0.36 us with C1
+xr1b r1 stage1 vss sky130_fd_pr__res_high_po w=2 l=111.44
 xc11 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 9.1 pF, gain Cpz/C1 = 3.4 for a 0.85 V full-scale rise
 xc12 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc13 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -45,16 +45,16 @@ xc15 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 2, complex pole pair with gain 2.2
 * Rd draws vref/Rd from node2, which lifts stage2 to about 2.35 vref at idle, so stage 2 can fall 0.75 V.
-xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wsource=220 ccside=30 rzlen=5
+xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wsource=220 wdrive=240 ccside=30 rzlen=5
 vprobe2 drive2 stage2 dc 0 ac {vac2}
 iprobe2 0 stage2 dc 0 ac {iac2}
-xra stage1 node2 vss sky130_fd_pr__res_high_po w=2 l=74.36 $ 13.3 kohm, Rb / 2.2
-xrb1 node2 rb vss sky130_fd_pr__res_high_po w=2 l=82.02 $ 2 x 14.6 kohm
-xrb2 rb stage2 vss sky130_fd_pr__res_high_po w=2 l=82.02
-xrc node2 sum2 vss sky130_fd_pr__res_high_po w=2 l=73.02 $ 13.0 kohm, low for noise, sets Q = 0.67 with Cx
-xrd1 node2 rd vss sky130_fd_pr__res_high_po w=2 l=60.03 $ 2 x 10.8 kohm, Rb / 1.35 for a 0.7 V level shift
-xrd2 rd vss vss sky130_fd_pr__res_high_po w=2 l=60.03
-xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 51 pF, sets Q with Rc
+xra stage1 node2 vss sky130_fd_pr__res_high_po w=2 l=71.91 $ 12.9 kohm, Rb / 2.2
+xrb1 node2 rb vss sky130_fd_pr__res_high_po w=2 l=79.31 $ 2 x 14.1 kohm
+xrb2 rb stage2 vss sky130_fd_pr__res_high_po w=2 l=79.31
+xrc node2 sum2 vss sky130_fd_pr__res_high_po w=2 l=70.61 $ 12.6 kohm, low for noise, sets Q = 0.67 with Cx
+xrd1 node2 rd vss sky130_fd_pr__res_high_po w=2 l=41.60 $ 2 x 7.5 kohm, Rb / 1.9 lifts stage 2 to 2.9 vref
+xrd2 rd vss vss sky130_fd_pr__res_high_po w=2 l=41.60
+xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 56 pF, sets Q with Rc and Rd
 xcx2 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx3 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx4 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -82,18 +82,21 @@ xcx25 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx26 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx27 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx28 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.5 pF, sets f0 = 490 kHz with Rb and Rc
-xcf2_2 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx29 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx30 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx31 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 5.0 pF, sets f0 = 490 kHz with Rb, Rc and Cx
+xcf2_2 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * stage 3, real pole with gain 1.4
 * Rt takes the level shift back out. Rt / R3in equals Rd / Rb and both currents scale with vref, so the baseline stays put.
 xota3 vdd vss vref sum3 probe3 ib3 shaper_ota3
 vprobe3 probe3 drive3 dc 0 ac {vac3}
 iprobe3 0 drive3 dc 0 ac {iac3}
-xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=2 l=71.34 $ 12.8 kohm, sets the full-scale peak
-xrt sum3 vss vss sky130_fd_pr__res_high_po w=2 l=52.16 $ 9.4 kohm, R3in Rd / Rb
-xr3 sum3 drive3 vss sky130_fd_pr__res_high_po w=2 l=104.07 $ 18.4 kohm, 0.37 us with C3
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=2 l=69.87 $ 12.5 kohm, sets the full-scale peak
+xrt sum3 vss vss sky130_fd_pr__res_high_po w=2 l=36.87 $ 6.6 kohm, R3in Rd / Rb
+xr3 sum3 drive3 vss sky130_fd_pr__res_high_po w=2 l=100.64 $ 17.8 kohm, 0.36 us with C3
 xc31 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
 xc32 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc33 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -108,7 +111,7 @@ xc311 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output filter
 * The 3 MHz pole removes OTA3's output and bias noise above the shaping band.
-xrout drive3 out vss sky130_fd_pr__res_high_po w=2 l=13.32 $ 2.7 kohm
+xrout drive3 out vss sky130_fd_pr__res_high_po w=2 l=12.88 $ 2.6 kohm
 xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF
 xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout3 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
