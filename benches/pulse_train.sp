@@ -3,7 +3,10 @@
 .include ../circuits/shaper.spice
 .include ../circuits/channel.spice
 
-.param spacing=50u
+* shortest sustained spacing of full-scale events
+* At slow_cold a 20 us spacing still held the last event within 0.9% of full scale, with the
+* amplifier's output down to 0.16 V, so 30 us is stated and held here.
+.param spacing=30u
 .csparam spacing={spacing}
 
 vdd vdd 0 {vdd}
