@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vdd_input vdd_input 0 {vdd}
 xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xcsa vdd 0 vdd_input det csa_out gain ib_csa csa
-xshaper vdd 0 csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
+xshaper vdd 0 vdd_input csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
 xpd vdd 0 shaper_out held track read reset ib_pd peak_detector
 cw_csa_out csa_out 0 60f
 cw_shaper_out shaper_out 0 60f
@@ -33,13 +33,16 @@ cheld held 0 2p
 * (1.93 nV/rtHz for 5.4 Mohm, against 299 nV/rtHz from 4kTR), while res_high_po gave 4kTR exactly.
 * Each body's 4kT/R is put back here by a resistor of the body's value on a node of its own,
 * copied across the body by a transconductance of 1/R. The values follow the kit's sheet
-* resistance at the corner and the geometries in the cells (Rf w=0.35 l=732, Rpz four of w=0.69 l=51.04).
+* resistance at the corner and the geometries in the cells (Rf w=0.35 l=732, Rpz and its copy on
+* stage 1's reference, each four of w=0.69 l=51.04).
 .param rf_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(732-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*0.34)}
 .param rpz_body = {4*sw_sky130_fd_pr__res_xhigh_po_rs*(51.04-0.0592)/(0.69-0.056+2*sw_polycd)}
 rnoise_rf noise_rf 0 {rf_body}
 gnoise_rf det csa_out noise_rf 0 {1/rf_body}
 rnoise_rpz noise_rpz 0 {rpz_body}
 gnoise_rpz csa_out xshaper.sum1 noise_rpz 0 {1/rpz_body}
+rnoise_rpzref noise_rpzref 0 {rpz_body}
+gnoise_rpzref xshaper.ref1_pz xshaper.ref1 noise_rpzref 0 {1/rpz_body}
 
 * start the operating point near the amplifier's idle level, so that no Newton step puts
 * volts across the res_xhigh_po discharge resistor, whose voltage coefficient then overflows

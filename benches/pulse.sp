@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vdd_input vdd_input 0 {vdd}
 xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xcsa vdd 0 vdd_input det csa_out gain ib_csa csa
-xshaper vdd 0 csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
+xshaper vdd 0 vdd_input csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
 xpd vdd 0 shaper_out held track read reset ib_pd peak_detector
 cw_csa_out csa_out 0 60f
 cw_shaper_out shaper_out 0 60f

@@ -2,7 +2,7 @@ Shaper loop gains
 
 * A copy of circuits/shaper.spice with a loop-gain probe at each amplifier output.
 * Keep it in step with that file, because the cell itself cannot hold the probe sources.
-.subckt shaper_probed vdd vss in out vref ib1 ib2 ib3
+.subckt shaper_probed vdd vss vdd_input in out vref ib1 ib2 ib3
 
 * pole-zero network
 * Rpz and Cpz use the amplifier's Rf and Cf device types so that Rpz Cpz tracks Rf Cf (20 us).
@@ -29,10 +29,67 @@ xcpz15 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpz16 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpz17 sum1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* reference of stage 1
+* OTA1's positive input sits on copies of Cpz, Rpz, R1 and C1 fed from vdd_input, because the
+* amplifier output follows vdd_input and a step common to both must cancel at stage 1.
+* The blocking capacitor keeps vdd_input's level off the copy of Rpz, so ref1 idles at vref.
+xrpz_ref1 ref1_pz rpz_ref1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04 $ matches Rpz
+xrpz_ref2 rpz_ref1 rpz_ref2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xrpz_ref3 rpz_ref2 rpz_ref3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xrpz_ref4 rpz_ref3 ref1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
+xcpz_ref1 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches Cpz
+xcpz_ref2 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref3 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref4 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref5 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref6 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref7 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref8 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref9 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref10 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref11 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref12 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref13 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref14 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref15 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref16 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpz_ref17 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr1a_ref ref1 r1_ref vss sky130_fd_pr__res_high_po w=2 l=111.44 $ matches R1
+xr1b_ref r1_ref vref vss sky130_fd_pr__res_high_po w=2 l=111.44
+xc1_ref1 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches C1
+xc1_ref2 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref3 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref4 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref5 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock1 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 43.6 pF, 28 us with the copy of Rpz
+xcblock2 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock3 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock4 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock5 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock6 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock7 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock8 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock9 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock10 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock11 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock12 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock13 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock14 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock15 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock16 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock17 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock18 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock19 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock20 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock21 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock22 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock23 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblock24 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * stage 1, real pole
 * Every timing resistor is 2 um wide, because the fet corners move poly width by 11 nm a side
 * and that moved w = 0.69 resistors by 3% between ss and ff.
-xota1 vdd vss vref sum1 drive1 ib1 shaper_ota
+xota1 vdd vss ref1 sum1 drive1 ib1 shaper_ota
 vprobe1 drive1 stage1 dc 0 ac {vac1}
 iprobe1 0 stage1 dc 0 ac {iac1}
 xr1a sum1 r1 vss sky130_fd_pr__res_high_po w=2 l=111.44 $ 2 x 19.7 kohm, 0.36 us with C1
@@ -125,6 +182,7 @@ xcout10 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout11 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 cw_sum1 sum1 vss 50f $ wire estimate
+cw_ref1 ref1 vss 50f $ wire estimate
 cw_sum2 sum2 vss 30f $ wire estimate
 cw_node2 node2 vss 50f $ wire estimate
 cw_sum3 sum3 vss 50f $ wire estimate
@@ -149,7 +207,7 @@ iidle idle 0 1u
 vin in idle 0
 
 * shaper and peak detector input
-xshaper vdd 0 in out vref ib1 ib2 ib3 shaper_probed
+xshaper vdd 0 vdd in out vref ib1 ib2 ib3 shaper_probed
 cdetector out 0 0.5p
 rdetector out hold 1k
 chold hold 0 2p

@@ -45,7 +45,7 @@ bamp amp 0 v = v(idle) - {scale}*v(tail)
 rsource amp in 100
 
 * shaper and peak detector input
-xshaper vddshaper 0 in out vref ib1 ib2 ib3 shaper
+xshaper vddshaper 0 vdd in out vref ib1 ib2 ib3 shaper
 cdetector out 0 0.5p
 rdetector out hold 1k
 chold hold 0 2p

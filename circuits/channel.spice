@@ -7,7 +7,7 @@ xbias vdd vss vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 
 * charge amplifier, shaper, peak detector
 xcsa vdd vss vdd_input in csa_out gain ib_csa csa
-xshaper vdd vss csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
+xshaper vdd vss vdd_input csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
 xpd vdd vss shaper_out out track read reset ib_pd peak_detector
 
 * wiring between blocks
