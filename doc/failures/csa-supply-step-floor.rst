@@ -1,14 +1,39 @@
 Supply steps between the input and the shaper
 =============================================
 
-With the detector returned to ``vdd_input``, a 1 mV step on ``vdd`` reads as 171 electrons at typical, but the same step on ``vdd_input`` reads as 27,980 electrons and on ``vss`` as 36,428 electrons, against 1500 allowed (``signoff sim signoff/epihold.toml supply_step --corner typical``, before the bias change of the amplifier).
+With the detector returned to ``vdd_input``, a 1 mV step on ``vdd`` reads as 171 electrons at typical, but the same step on ``vdd_input`` reads as 27,980 electrons and on ``vss`` as 36,428 electrons, against 1500 allowed (``signoff sim signoff/epihold.toml supply_step --corner typical``, before the bias change of the amplifier). With vref taken from a replica of the amplifier's level, the same run gave 379, 27,986 and 36,857 electrons.
 
-The input device holds ``in`` a fixed source-gate drop below ``vdd_input``, and the feedback capacitor then carries ``out`` along, so a step between ``vdd_input`` and the shaper's reference (``vss`` and ``vref``) reaches the shaper as a charge of Cf times the step. In high gain this is 3.7 fC, about 23,000 electrons per millivolt, whatever the amplifier's bias does. The figures above exceed this floor by the shaper's own supply rejection.
+The input device holds ``in`` a fixed source-gate drop below ``vdd_input``, and the feedback capacitor then carries ``out`` along, so a step between ``vdd_input`` and the shaper's reference (``vss`` and ``vref``) reaches the shaper as a charge of Cf times the step. In high gain this is 3.7 fC, about 23,000 electrons per millivolt.
 
-No fix is made in the amplifier. The floor goes only if the shaper's input reference moves with ``vdd_input``, or if ``vdd_input`` is kept quiet against ``vss`` by the board and by decoupling on the chip. The row stays open.
+Measuring against vss
+---------------------
 
-With vref taken from a replica of the amplifier's level, ``signoff sim signoff/epihold.toml supply_step --corner typical`` gives 379 electrons on ``vdd``, 27,986 on ``vdd_input`` and 36,857 on ``vss``. The replica sits behind the 400 Hz reference filter, so it adds nothing in the shaping band.
+The bench first took ``shaper_out`` against its own ground. Every element of the channel returns to one of the three supply pins, so a step of all three together moved the output by exactly the step, and at least one pin had to read 2,900 electrons or more. The peak detector and the readout use ``vss`` as ground, so the bench now takes ``shaper_out`` less ``vss``. It also steps all three pins together and prints ``supply_step_common_e``, which should be zero. It reads 145 to 165 electrons (about 0.02 mV at the output), which is the bench's own floor at ``reltol=1e-4``.
 
-Note that the row cannot be met on all three pins as the bench measures it. Every element of the channel returns to one of the three supply pins, so a 1 mV step on all three together moves ``shaper_out`` by exactly 1 mV against the bench's ground, and the three single-pin responses add up to that step at every instant. In high gain 1 mV at the output is about 8,600 electrons, so at least one pin must read 2,900 electrons or more 10 us after its step. The ``vss`` figure today is the ``vdd_input`` figure plus this 8,600-electron translation. A meaningful figure takes the output against the pin that the next stage and the readout use as ground (``vss``), which makes the ``vss`` response the negative sum of the other two.
+Differential first stage
+------------------------
 
-Returning the shaper's references (vref's filter capacitor, Cx, Rt and the output filter) to ``vdd_input`` only moves the translation to the ``vdd_input`` pin (8,600 electrons against the bench's ground). The charge Cf times the step can only be removed ahead of stage 1, by a differential stage 1 that takes ``csa_out`` against a replica of the amplifier's level which follows ``vdd_input`` in the band (a node held to ``vdd_input`` by a capacitor and set at DC through a filter). That needs a matched Cpz, C1, Rpz and R1 on OTA1's positive input (about 40 pF more), and R1 and Rpz then add their noise twice, about 80 electrons at fast_hot where the noise row has 105 electrons left. It was not built in this round.
+OTA1's positive input (``ref1``) was moved from ``vref`` to a copy of the stage-1 networks. A copy of Cpz runs from ``vdd_input`` to ``ref1``, a copy of R1 and C1 from ``ref1`` to ``vref``, and a copy of Rpz from ``ref1`` to a node that a 43.6 pF capacitor holds to ``vdd_input``. That capacitor keeps ``ref1`` at vref at DC, so the baseline is unchanged. A step common to ``csa_out`` and ``vdd_input`` then moves both OTA1 inputs alike. The copy adds about 84 pF of MIM and raises the noise by about 40 electrons at every corner.
+
+``signoff sim signoff/epihold.toml supply_step --corner typical,slow_cold,fast_hot`` gave:
+
+============  ======  ==========  =====
+Corner        vdd     vdd_input   vss
+============  ======  ==========  =====
+typical       403     4,195       3,903
+slow_cold     347     4,735       4,469
+fast_hot      661     4,145       4,221
+============  ======  ==========  =====
+
+The figures are in electrons per 1 mV step, against 1500 allowed. The ``vss`` figure is now close to the ``vdd_input`` one, as it should be, since a step on ``vss`` alone is a step of both other pins the other way.
+
+What is left
+------------
+
+Two effects remain, and neither is in stage 1.
+
+The amplifier puts charge of its own on Cf. For a 1 mV step on ``vdd_input``, ``csa_out`` rises 1.185 mV and then decays with Rf Cf, so about 0.68 fC (4,300 electrons) has reached Cf. The shaper cannot tell this charge from a signal. About half comes from the input device. Its drain (the fold node) stays with ``vss``, so its source-drain voltage changes by the step, and its source-gate voltage moves 4.5 uV per mV (gm/gds of about 220). Across the 75 pF detector that gives 0.34 fC. The rest comes from capacitance between ``in`` and nodes that stay with ``vss``. A hand-run deck with stage 1's copy network returned to an ideal source at vref still read 5,125 electrons on ``vdd_input`` at typical. This includes a short doublet from the amplifier's loop, because ``csa_out`` follows the step about 150 ns after ``ref1``. This floor can only be removed in the amplifier. One way is to cascode the input device with a PMOS whose gate is biased from ``vdd_input``, so that the input device's source-drain voltage and the charge on its gate no longer depend on ``vss``.
+
+vref is a high-impedance node (10 Mohm and 40 pF). The copy network's return current is about 40 fC per mV, and it lifts vref by up to 0.6 mV. This peaks about 50 us after the step and decays over milliseconds through the vref filter. The output then sits 0.54 mV (4,700 electrons) above its baseline from 20 to 100 us (hand-run deck of 400 us at typical). Within the bench's 10 us window, this rise partly cancels the amplifier's own response. For the same reason, ``vdd_input`` now reaches vref between about 100 Hz and 10 kHz through the copies of Cpz and of the blocking capacitor. A stage-1 reference with a low impedance is needed, either a buffer of vref in the shaper or a lower-impedance vref from the bias generator. A buffer would have to stay under about 11 nV/rtHz to keep the noise row, and it costs about 20 uA, against 44 uA left in the power row.
+
+The row stays open.
