@@ -93,3 +93,63 @@ Cases of the second reading
      - medium
      - The diode pole and the loop crossing are designed for the 1 MeV current, and ``pd_loop`` adds a 15 nA point under the same 45 degree limit.
      - Still open and listed. ``pd_loop`` has the 15 nA point and gives 26 to 34 degrees there over the corners, and at least 57 degrees from 100 nA up.
+
+Findings of the review of the landed channel
+--------------------------------------------
+
+The landed channel was read as a designer would and run at the crossings of the specification's ranges. ``ss_low`` is ss with low passives at 1.7 V and -20 C, and ``ff_high`` is ff with high passives at 1.7 V and 70 C. The crossing runs are listed in ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - D1
+     - INL reached 1.40% at ``ss_low`` and 1.24% at fast_hot with 1.7 V and -20 C. Stage 2 hit a floor on the full-scale pulse at slow_cold, OTA3 slewed and its summing node left vref by 120 mV, and two input pairs were within 20 to 42 mV of triode at fast_hot.
+     - high
+     - OTA3 has a 200 uA source at lower saturation voltage, and all three OTAs have wider drivers and loads with lower gate levels. vref is a weighted sum of a PTAT branch and a replica of the amplifier's idle level, which cancels the level that Rpz carries into the shaper, so the baseline stays between 0.38 and 0.40 V everywhere. Stage 2 idles near 2.9 vref.
+     - ``pulse`` prints ``headroom_mv`` at 110% of full scale in both gains, held by the project row ``shaper_headroom`` (at least 100 mV) at the three corners and by ``shaper_headroom_passives`` in ``signoff/epihold_passives.toml`` at ``ss_low`` and ``ff_high``. ``linearity`` at the crossings is in ``doc/crossings.md``, and ``inl_low_gain_passives`` holds INL at the passive crossings (all run in CI).
+   * - D2
+     - Peaking time reached 1.647 us at ``ff_high`` and 0.909 us at ``ss_low``, a spread of 1.81 to 1 against the window's 1.78 to 1.
+     - high
+     - The part that did not follow R times C was the transistor corner's poly CD in the 0.69 um wide res_high_po (3.2% more resistance at ff than at ss). The timing resistors are now 2 um wide, which leaves about 1.1%, and every timing resistor was scaled by 0.967 to centre the window. The kit's R and C spread and the resistors' temperature coefficient alone give about 1.76 to 1, so the margin left at the passive crossings is a few nanoseconds.
+     - ``pulse`` at every crossing (``doc/crossings.md``), and the project row ``peaking_time_passives`` at ``ss_low`` and ``ff_high`` (runs in CI).
+   * - D3
+     - The held-peak error passed because a 6 mV lag at the end of track and a 4 to 8 mV step at the start of read cancelled, both from the input pairs' gate charge on CH.
+     - high
+     - The four input pairs are 40/0.5 um instead of 40/1 um, which cuts the charge they trade with CH. Without mismatch the full-scale lag and step are now -2.2/+2.3 mV at typical, -2.5/+1.7 at slow_cold and -2.8/+3.2 at fast_hot. Over mismatch both spread by about 5 mV, which is the OTA's offset that the two phases cancel by design. The drawn layout runs the hold node's tracks between vss and vdd tracks, because a switched line beside hold stepped CH by 18 mV in the first extraction.
+     - ``pd_error`` prints ``lag_mv`` and ``read_step_mv`` beside ``error_mv``, on the extracted layout in both configurations (runs in CI).
+   * - D4
+     - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
+     - high
+     - Not fixed. See the row ``stability_peak_detector`` in ``signoff/pending`` and the attempts in ``doc/failures/pd-loop-margin-fourth.rst`` and ``pd-loop-margin-fifth.rst``.
+     - ``pd_loop`` on the extracted layout (runs in CI, listed as pending).
+   * - D5
+     - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
+     - high
+     - The amplifier has the pin ``vdd_input``, which is the input device's source and well and the detector's return, and every bench returns the detector to it.
+     - ``supply_step`` prints the equivalent input charge for a 1 mV step with a 20 ns edge on each supply pin, held by the project row ``supply_rejection`` (at most 1500 electrons).
+   * - D6
+     - Two bias sinks of the amplifier were in triode at every corner, and its PMOS load was 36 mV from triode at slow_cold.
+     - medium
+     - The load reference sink is lifted by a follower, the cascode bias sink copies the follower sink without degeneration, and the load has a longer shift resistor and twice the width. The sinks keep at least 0.23 V and the load at least 0.14 V at every corner and crossing run.
+     - ``csa_op`` with the project rows ``csa_bias_margin`` and ``csa_load_margin`` (runs in CI), and at the crossings in ``doc/crossings.md``.
+   * - D7
+     - Closely spaced full-scale events piled up at the amplifier's output, and nothing stated or held the shortest spacing.
+     - medium
+     - At slow_cold, trains of six full-scale events held the last event within 0.04% of the first at 30 us and within 0.87% at 20 us, with the amplifier's output down to 0.25 and 0.16 V. The shortest sustained spacing is stated as 30 us.
+     - ``pulse_train`` at 30 us with the project row ``pulse_train`` at slow_cold (runs in CI).
+   * - D8
+     - ``pd_error`` chose its baseline, peaking time and full scale from the supply, which is wrong at a crossing.
+     - low
+     - The baseline comes from the bench's own vref, and the peaking time and full scale from the corner's resistor and MIM parameters.
+     - ``pd_error`` at the crossings (``doc/crossings.md``).
+   * - D9
+     - The amplifier's bias filters take milliseconds after power-up, and nothing showed the channel working after a supply ramp.
+     - medium
+     - Full function (the amplifier's output within 1 mV of its idle level and the supply currents within 1% of final) comes 3.0 ms after a 10 us supply ramp at typical, 3.7 ms at slow_cold and 2.5 ms at fast_hot.
+     - ``make powerup`` (outside CI), figures in the README.
