@@ -3,12 +3,12 @@ Peak detector held-peak error
 * The bias generator stays a schematic where the detector is drawn alone.
 .include ../circuits/bias_gen.spice
 
-* baseline from the bench's own vref
-* The shaper's baseline follows vref, so the source takes it from the bias generator here. The
-* line fits the shaper's baselines of 0.455, 0.532 and 0.385 V at typical, slow_cold and fast_hot
-* against vref of 0.517, 0.548 and 0.492 V in this bench; refit it when the shaper's levels move.
-.param base_offset=-0.909
-.param base_slope=2.633
+* shaper baseline
+* The shaper's baseline no longer follows vref. The pulse bench gives 0.391, 0.390, 0.396, 0.401
+* and 0.377 V at typical, slow_cold, fast_hot, ss_low and ff_high, against vref of 0.458, 0.427,
+* 0.491, 0.435 and 0.446 V in this bench, so a constant fits better than any line through vref.
+* Remeasure it when the shaper's levels move.
+.param baseline=0.39
 
 * peaking time and full scale from the corner's passives
 * The shaper's time constants are res_high_po against MIM, so its peaking time scales with the
@@ -22,11 +22,9 @@ Peak detector held-peak error
 .param a_small=8m
 
 * top of the input range
-* The last case peaks at 1.45 V whatever the baseline, the highest full-scale peak (ss devices
-* with low passives at 1.7 V), so the output stage's headroom is shown at every corner. The
-* full-scale case is held to the same top, because the baseline line below is fitted at the
-* three corners only and runs high at ss_low.
-.param top_level=1.45
+* The last case is 110% of the corner's full scale, the highest peak the shaper delivers there.
+* It reaches 1.40 V at ss_low and fast_hot, as the pulse bench gives, and 1.19 V at slow_cold.
+.param top_level={baseline + 1.1*a_large}
 
 * case start times
 * The large cases run last because their tails would lift the small ones.
@@ -46,10 +44,9 @@ xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 cvref vref 0 1p
 
 * shaper output model
-.func baseline() {base_offset + base_slope*v(vref)}
-bsrc src 0 v = baseline() + a_small*crrc((time-t_small)/peaking)
-+ + min(a_large, top_level - baseline())*crrc((time-t_large)/peaking)
-+ + (top_level - baseline())*crrc((time-t_top)/peaking)
+bsrc src 0 v = baseline + a_small*crrc((time-t_small)/peaking)
++ + a_large*crrc((time-t_large)/peaking)
++ + (top_level - baseline)*crrc((time-t_top)/peaking)
 rsrc src in 1k
 
 * phase controls, track from 350 ns into each pulse, 2 ns edges
