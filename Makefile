@@ -51,7 +51,7 @@ clean:
 	rm -rf build
 
 # Run the shortest benches at the crossings of supply, temperature and passives, outside CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
 # Ramp bias and charge amplifier up once at each corner, outside CI

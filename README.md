@@ -13,6 +13,8 @@ epihold is one linear readout channel of a 16-channel silicon-strip detector chi
 
 The peak detector stores its own offset with the peak. In track, the OTA's output current drives a diode-connected PMOS that is mirrored onto the hold capacitor CH, so CH is the loop's only integrator and CH settles at the input peak less the OTA offset. In read, the input is switched off and the OTA follows CH, which adds the same offset back. As reset ends, CH is stepped about 23 mV below the input, so track always starts by charging and the offset is stored whatever its sign.
 
+The input device's source and well are a pin of their own, `vdd_input`, which is also the detector's AC return. The amplifier's output follows `vdd_input`, so stage 1 of the shaper takes it differentially: its positive input sits on copies of the pole-zero and feedback networks fed from `vdd_input`, and a step common to both inputs cancels there.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/epihold.toml` on the schematic netlists of `circuits/` (no layout is extracted yet), at the corners in the next table. Held-peak error is the worst of 16 fixed-seed mismatch samples at each corner. A figure from an extracted layout or from the model will be marked as such.
@@ -50,6 +52,7 @@ The peak detector's track loop has at least 57° from 100 nA of rectifier curren
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V and ground |
+| vdd_input | supply | 1.8 V for the amplifier's input device, and the detector's AC return; keep it quiet against vss |
 | in | analog in | strip, DC-coupled to the amplifier's gate |
 | out | analog out | held peak, valid while `valid` is high, drives 2 pF |
 | gain | digital in | 1 selects high gain (25 MeV), 0 low gain (100 MeV), static during an event |
@@ -58,32 +61,56 @@ The peak detector's track loop has at least 57° from 100 nA of rectifier curren
 | trigger | digital in | event strobe, at least 60 ns wide |
 | valid | digital out | high from the ninth cycle of read to its end |
 
-The analog level `channel` has the ports vdd, vss, in, out, gain, track, read and reset. The sequencer drives track, read and reset into the peak detector's own CMOS drivers.
+The analog level `channel` has the ports vdd, vss, vdd_input, in, out, gain, track, read and reset. The sequencer drives track, read and reset into the peak detector's own CMOS drivers.
 
 ## Blocks
 
 | Cell | File | Function |
 |---|---|---|
-| bias_gen | `circuits/bias_gen.spice` | beta multiplier on res_high_po with start-up, five 10 uA outputs and vref (0.55, 0.52 and 0.49 V at slow_cold, typical and fast_hot) |
+| bias_gen | `circuits/bias_gen.spice` | beta multiplier on res_high_po with start-up, five 10 uA outputs, and vref from a PTAT branch and a replica of the amplifier's idle level (0.43, 0.46 and 0.49 V at slow_cold, typical and fast_hot) |
 | csa | `circuits/csa.spice` | charge amplifier, Cf 3.7 or 14.8 pF, Rf Cf = 20 us |
 | shaper_ota, shaper_ota3 | `circuits/shaper_ota.spice`, `circuits/shaper_ota3.spice` | two-stage Miller OTAs of the shaper |
-| shaper | `circuits/shaper.spice` | level above the OTAs: pole-zero network and three stages |
-| peak_detector | `circuits/peak_detector.spice` | two-phase peak detector, one flat cell |
+| shaper | `circuits/shaper.spice` | level above the OTAs: pole-zero network, differential stage 1 and two more stages |
+| peak_detector | `circuits/peak_detector.spice`, `layout/peak_detector.tcl` | two-phase peak detector, one flat cell, drawn and extracted |
 | channel | `circuits/channel.spice` | level above every block |
 | sequencer | `rtl/sequencer.sv` | reset, track and read machine, 48 cycles of track, 40 of read, 8 of reset |
 
 The whole channel draws 1.53 mA at typical (the `channel` bench, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
 
-Full-scale events must be spaced by about 45 us or more when they follow each other for long. Closer events pile up at the amplifier's output, which recovers with a 20 us time constant (25 us at slow_cold), and at slow_cold the third of a train of events 6 us apart is clipped. No bench holds this spacing yet.
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply, vdd and vdd_input | 1.7 to 1.9 V |
+| Temperature | -20 to 70 C |
+| Detector | 75 pF, returned to `vdd_input` |
+| Shortest sustained spacing of full-scale events | 30 us |
+| Time to full function after a supply ramp | 3.0 ms at typical, 3.7 ms at slow_cold, 2.5 ms at fast_hot |
+
+Full-scale events pile up at the amplifier's output, which recovers with a 20 us time constant (25 us at slow_cold). At slow_cold a train of six full-scale events 30 us apart holds the last one within 0.04% of full scale of the first, with the amplifier's output down to 0.25 V, and 20 us apart within 0.87%, with the output down to 0.16 V (`signoff sim signoff/epihold.toml pulse_train --corner slow_cold --at spacing=20e-6`). The `pulse_train` bench holds the 30 us spacing at slow_cold.
+
+The amplifier's bias filters end near 500 Hz, so the channel needs a few milliseconds after power-up. Full function means the amplifier's output within 1 mV of its idle level and the supply currents within 1% of their final values, after a 10 us supply ramp (`make powerup`).
+
+## Layout
+
+The peak detector is drawn by `layout/peak_detector.tcl`, a Magic script that reads the cell's netlist, makes every device from the kit's generators and places the MOSFETs in rows from a floor plan. The input pairs are split into units in a common-centroid ABBA row with a dummy at each end, the rectifier's mirror unit sits among its diode units, and CH is two MIM units beside the kick capacitor. Each terminal drops on metal2 to a metal3 track of its net below its row, nets that span rows are joined at the right edge, and the hold node's tracks run between a vss and a vdd track, because a switched line beside hold stepped CH by 18 mV in the first extraction. `make layout` writes `build/layout/peak_detector.gds`, and `make layout-png` draws `doc/peak_detector_layout.png`.
+
+![Peak detector layout](doc/peak_detector_layout.png)
+
+`signoff/peak_detector.toml` checks the drawn cell alone (DRC, LVS, extraction and the held-peak error over 16 samples at the three corners), and `signoff/epihold.toml` simulates the extracted peak detector in every bench that contains it. Every other block is simulated as its schematic with estimated wire loads.
 
 ## Using it
 
-You need the `signoff` command, the project's tested sign-off tool, as well as ngspice (with d_cosim and Icarus), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet.
+You need the `signoff` command, the project's tested sign-off tool, as well as ngspice (with d_cosim and Icarus), Icarus Verilog, Magic, the sky130A kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole channel with its sequencer at typical and prints the held peaks (`held_low_mv`, `held_high_mv`) |
+| `make layout` | draws the peak detector with Magic into `build/layout/peak_detector.gds` |
+| `make layout-png` | draws `doc/peak_detector_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs each block's shortest benches at the crossings of supply, temperature and passives, outside CI, and writes `doc/crossings.md` |
+| `make powerup` | ramps bias and amplifier up once at each corner, outside CI, and prints the time to full function |
 | `signoff sim signoff/epihold.toml BENCH --corner typical` | runs one bench at one corner while you work |
 | `.ci/run` | installs the pinned Python packages and runs `make test`, as CI does |
 
@@ -91,4 +118,6 @@ The benches are plain ngspice decks under `benches/`. `scripts/` holds the figur
 
 ngspice gives the body of `res_xhigh_po` no thermal noise, because the kit models it as a voltage-dependent resistor. The noise bench adds 4kT/R back for Rf and Rpz. `res_high_po` makes 4kT/R as it should.
 
-Design notes are in `doc/`: `doc/design_review.rst` tracks each finding of the plan's review, and `doc/failures/` holds one note for each design failure met, with its cause and fix.
+The crossings of the specification's ranges are defined in `crossings/crossings.toml` (the corners `ss_low`, ss with low passives at 1.7 V and -20 C, and `ff_high`, ff with high passives at 1.7 V and 70 C), kept out of `signoff/` so that CI does not run them, and the supply and temperature crossings use `signoff sim --at`. The cases that failed there once and were mended are held in CI by `signoff/epihold_passives.toml`.
+
+Design notes are in `doc/`: `doc/design_review.rst` tracks each finding of the reviews, `doc/crossings.md` the crossing runs, and `doc/failures/` holds one note for each design failure met, with its cause and fix.
