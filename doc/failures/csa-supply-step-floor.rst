@@ -41,7 +41,17 @@ Input cascode and buffered stage-1 reference
 
 Both causes above were then taken on. A PMOS cascode (``xcascode_in``, 1000/0.5) now sits between the input device and the fold node. Its gate is biased from ``vdd_input`` by a diode of the same current density and a 0.3 V drop (``xicas_*``, 5 uA from the follower sink's reference), and its filter capacitors return to ``vdd_input``. The input device keeps 0.22 V across it at typical, and the cascode 0.70 V. The copy of R1 now returns to ``vref_low``, a two-stage follower of vref in the shaper (``xbuf_*``, about 22 uA from OTA1's bias diode), and the copy of C1 returns to ``vss``, so that the follower sees no edge current.
 
-With the cascode alone, ``csa_out`` less ``vdd_input`` settles 33 uV above its baseline after a 1 mV step on ``vdd_input``, against 185 uV before, so the amplifier's own charge is down to about 0.12 fC (760 electrons). The bench read 4,975 electrons on ``vdd_input``, because the vref rise that used to cancel part of the response was still there. With the follower added, it read 352, 2,950 and 2,631 electrons on ``vdd``, ``vdd_input`` and ``vss`` (``signoff sim signoff/epihold.toml supply_step --corner typical``), and the noise rose from 1,434 to 1,481 electrons at fast_hot. Most of that rise is the follower's input pair (about 200 electrons in quadrature) and its mirror resistors (about 130). A filter on the follower's PMOS bias now removes its bias copy (about 90). The figures at every corner are in the commit that records this note.
+With the cascode alone, ``csa_out`` less ``vdd_input`` settles 33 uV above its baseline after a 1 mV step on ``vdd_input``, against 185 uV before, so the amplifier's own charge is down to about 0.12 fC (760 electrons). The bench read 4,975 electrons on ``vdd_input``, because the vref rise that used to cancel part of the response was still there. With the follower added, it read 352, 2,950 and 2,631 electrons on ``vdd``, ``vdd_input`` and ``vss`` (``signoff sim signoff/epihold.toml supply_step --corner typical``), and the noise rose from 1,434 to 1,481 electrons at fast_hot. Most of that rise is the follower's input pair (about 200 electrons in quadrature) and its mirror resistors (about 130). A filter on the follower's PMOS bias now removes its bias copy (about 90). With that filter, ``signoff sim signoff/epihold.toml supply_step --corner typical,slow_cold,fast_hot`` gave:
+
+============  ====  ==========  =====
+Corner        vdd   vdd_input   vss
+============  ====  ==========  =====
+typical       370   2,949       2,614
+slow_cold     321   3,160       2,874
+fast_hot      589   2,892       2,341
+============  ====  ==========  =====
+
+The noise row then read 1,417, 1,349 and 1,476 electrons at the same corners.
 
 What is left
 ------------
