@@ -48,8 +48,8 @@ Findings of the plan review
    * - R7
      - Rpz carried the amplifier's DC level into the shaper at a gain near -0.45, dropping the baseline below the peak detector's range at fast_hot.
      - medium
-     - A 20 us discharge halves that gain, the baseline is 0.38 to 0.48 V, and the peak detector takes 0.35 to 1.35 V.
-     - ``pulse`` prints ``baseline_v`` at every corner (runs in CI).
+     - A 20 us discharge halves that gain. vref now also follows a replica of the amplifier's idle level (D1), so the baseline is 0.38 to 0.40 V at every corner and crossing, and the peak detector takes it up to 110% of full scale.
+     - ``pulse`` prints ``baseline_v`` at every corner (runs in CI), and at the crossings in ``doc/crossings.md``.
    * - R8
      - Stage 1 slewed on the amplifier's edge, bending the full-scale peak by 1.3 to 2.5%.
      - medium
@@ -87,12 +87,12 @@ Cases of the second reading
      - Full-scale events closer than the amplifier's 20 us recovery pile up at its output, which runs out of range at slow_cold from the third event on.
      - medium
      - The shortest sustained spacing of full-scale events must be stated and held, with a pulse train bench at that spacing.
-     - Still open and listed. A scratch run of the amplifier at slow_cold with four full-scale low-gain events 6 us apart took ``out`` from 0.639 V to 0.375, 0.167, 0.034 and 0.002 V, so the third and fourth events clip, as the case says (bias 7.1 uA, Cpz 31 pF and Rpz 650 kohm as load). A 25 us decay and a 0.3 V floor allow sustained full-scale events about 45 us apart.
+     - ``pulse_train`` at the stated 30 us spacing, slow_cold (runs in CI, see D7). A scratch run of the amplifier at slow_cold with four full-scale low-gain events 6 us apart had taken ``out`` from 0.639 V to 0.375, 0.167, 0.034 and 0.002 V, so the third and fourth events clipped.
    * - C4
      - A 1 MeV event drives at most about 23 nA into CH, where the rectifier's pole is lower than at the 100 nA design point, so track stability was shown only above the current of the smallest event.
      - medium
      - The diode pole and the loop crossing are designed for the 1 MeV current, and ``pd_loop`` adds a 15 nA point under the same 45 degree limit.
-     - Still open and listed. ``pd_loop`` has the 15 nA point and gives 26 to 34 degrees there over the corners, and at least 57 degrees from 100 nA up.
+     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 19.5 to 25.4 degrees there over the corners on the extracted layout, and at least 52 degrees from 100 nA up.
 
 Findings of the review of the landed channel
 --------------------------------------------
@@ -126,13 +126,13 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D4
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
      - high
-     - Not fixed. See the row ``stability_peak_detector`` in ``signoff/pending`` and the attempts in ``doc/failures/pd-loop-margin-fourth.rst`` and ``pd-loop-margin-fifth.rst``.
-     - ``pd_loop`` on the extracted layout (runs in CI, listed as pending).
+     - Not fixed after six recorded attempts (``doc/failures/pd-loop-margin-fourth.rst``, ``-fifth.rst`` and ``-sixth.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. What is left is a zero in the forward path.
+     - ``pd_loop`` on the extracted layout: 24.4, 25.4 and 19.5 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``).
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
      - high
-     - The amplifier has the pin ``vdd_input``, which is the input device's source and well and the detector's return, and every bench returns the detector to it.
-     - ``supply_step`` prints the equivalent input charge for a 1 mV step with a 20 ns edge on each supply pin, held by the project row ``supply_rejection`` (at most 1500 electrons).
+     - The amplifier has the pin ``vdd_input``, which is the input device's source and well and the detector's return, and every bench returns the detector to it. The amplifier's output then follows ``vdd_input``, so stage 1 takes it differentially against copies of its networks fed from ``vdd_input``, the input device is cascoded from ``vdd_input``, and the copy's reference is a follower of vref. A 1 mV step now reads at most 661 electrons on ``vdd`` and 3,160 on ``vdd_input`` (from 470,000 and 28,000). Three attempts are recorded in ``doc/failures/csa-supply-step-floor.rst``. What is left is the amplifier's 85 ns closed-loop delay against the copy network.
+     - ``supply_step`` takes the shaper output against vss for a 1 mV step with a 20 ns edge on each supply pin, held by the project row ``supply_rejection`` (at most 1500 electrons), which is listed in ``signoff/pending``.
    * - D6
      - Two bias sinks of the amplifier were in triode at every corner, and its PMOS load was 36 mV from triode at slow_cold.
      - medium

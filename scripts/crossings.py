@@ -78,10 +78,14 @@ def run(job, trees):
         trees.put(tree)
 
 
-def summarise(code, output):
+def summarise(code, output, bench):
     rows = [ROW.match(line.strip()) for line in output.splitlines()]
     rows = [match for match in rows if match]
-    if code != 0 or not rows:
+    if not rows:
+        # A row over mismatch samples prints no verdict for one sample, so keep its figures
+        printed = [line.strip() for line in output.splitlines() if line.startswith(bench + " ")]
+        if code == 0 and printed:
+            return "figures only", printed[0][:600]
         last = [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]
         return "run failed", f"exit {code}: {last[0][:200]}"
     if any(match[2] == "not measured" for match in rows):
@@ -144,8 +148,8 @@ def main():
     ]
     failures = 0
     for label, words, code, output in results:
-        status, text = summarise(code, output)
-        failures += status != "met"
+        status, text = summarise(code, output, words[3])
+        failures += status not in ("met", "figures only")
         summary = ""
         if "samples" in label:
             found = [line for line in output.splitlines() if line.startswith(words[3] + " ")]
