@@ -30,9 +30,6 @@ let pref_sink = abs(@m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x
 let load = abs(@m.xcsa.xload.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xload.msky130_fd_pr__pfet_01v8[vdsat])
 let cascode_p = abs(@m.xcsa.xcascode_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xcascode_p.msky130_fd_pr__pfet_01v8[vdsat])
 let fold_sink = abs(@m.xcsa.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let input = abs(@m.xcsa.xinput.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xinput.msky130_fd_pr__pfet_01v8[vdsat])
-let cascode_input = abs(@m.xcsa.xcascode_in.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xcascode_in.msky130_fd_pr__pfet_01v8[vdsat])
-let input_cascode_sink = abs(@m.xcsa.xicas_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xicas_sink.msky130_fd_pr__nfet_01v8[vdsat])
 let sinks = (pcas_sink + pref_sink - abs(pcas_sink - pref_sink)) / 2
 let bias_current_ua = 1e6 * @m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[id]
 
@@ -43,9 +40,6 @@ echo "sink_margin_v = $&sinks"
 echo "load_margin_v = $&load"
 echo "cascode_p_margin_v = $&cascode_p"
 echo "fold_sink_margin_v = $&fold_sink"
-echo "input_margin_v = $&input"
-echo "input_cascode_margin_v = $&cascode_input"
-echo "input_cascode_sink_margin_v = $&input_cascode_sink"
 echo "pref_current_ua = $&bias_current_ua"
 .endc
 .end

@@ -5,10 +5,7 @@
 * Input device and fold
 * The input device's source and well are the detector's AC return, on a pin of their own, so
 * that supply steps on vdd do not reach the input through the 75 pF detector.
-* The input cascode's gate is biased from vdd_input, so the input device's drain follows
-* vdd_input and a step on that pin leaves no charge on the input's gate.
-xinput input_drain in vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
-xcascode_in fold pcas_input input_drain vdd_input sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=100 ad=290 as=290 pd=1029 ps=1029 ; weak inversion, small drain area on the fold node
+xinput fold in vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=3000 l=0.6 nf=300 ad=870 as=870 pd=3087 ps=3087 ; wide for gm near weak inversion, long enough for 1/f
 xsink fold nsink sink_src vss sky130_fd_pr__nfet_01v8 w=768 l=4 nf=48 ad=222.72 as=222.72 pd=781.92 ps=781.92 ; 48 fingers of the reference
 xsink_deg sink_src vss vss sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 0.6 V drop, its 4kT/R sets the sink noise
 xcascode_n node_b ncas fold vss sky130_fd_pr__nfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; low gate-source drop lets the fold node sit high
@@ -173,18 +170,6 @@ xpcas_c2 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_c3 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_c4 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_c5 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Input cascode bias
-* The diode matches the cascode's current density, so the input device keeps the drop on
-* xicas_shift across it. The filter returns to vdd_input.
-xicas_sink icas_drop nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one follower sink finger, 5 uA
-xicas_shift icas_diode icas_drop vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 0.3 V across the input device
-xicas_diode icas_diode icas_diode vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode density at 5 uA
-xicas_r0 icas_drop pcas_input vss sky130_fd_pr__res_high_po w=0.35 l=1120 ; 1.1 Mohm with 7 pF to vdd_input
-xicas_c0 pcas_input vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 4 MIM units, 7 pF, holds the gate against the cascode's drain overlap
-xicas_c1 pcas_input vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xicas_c2 pcas_input vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xicas_c3 pcas_input vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * NMOS cascode bias
 xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 5 uA

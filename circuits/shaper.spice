@@ -53,12 +53,12 @@ xcpz_ref15 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpz_ref16 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpz_ref17 ref1 vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xr1a_ref ref1 r1_ref vss sky130_fd_pr__res_high_po w=2 l=111.44 $ matches R1
-xr1b_ref r1_ref vref_low vss sky130_fd_pr__res_high_po w=2 l=111.44
-xc1_ref1 ref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches C1
-xc1_ref2 ref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_ref3 ref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_ref4 ref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_ref5 ref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr1b_ref r1_ref vref vss sky130_fd_pr__res_high_po w=2 l=111.44
+xc1_ref1 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches C1
+xc1_ref2 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref3 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref4 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_ref5 ref1 vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblock1 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 43.6 pF, 28 us with the copy of Rpz
 xcblock2 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblock3 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -83,31 +83,6 @@ xcblock21 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblock22 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblock23 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblock24 ref1_pz vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* buffer the stage-1 reference
-* The copy of R1 draws the charge of the copies of Cpz and of the blocking capacitor, 75 fC
-* per mV on vdd_input. Taken from vref (10 Mohm, 40 pF) it would lift every stage's reference,
-* so this follower supplies it. The copy of C1 returns to vss to keep edges off the follower.
-xbuf_bias pbuf ib1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3 uA from OTA1's bias diode
-xbuf_pdiode pbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA per um, as in the OTAs
-xbuf_rf pbuf pbuf_filtered vss sky130_fd_pr__res_high_po w=0.35 l=2500 $ 2.5 Mohm with 5.5 pF, near 12 kHz, keeps the bias noise off the output
-xbuf_cf1 pbuf_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbuf_cf2 pbuf_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbuf_cf3 pbuf_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbuf_tail buf_tail pbuf_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 13 uA, sets the input noise
-xbuf_pa buf_mirror vref_low buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion for gm
-xbuf_pb buf_first vref buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches xbuf_pa
-xbuf_na buf_mirror buf_mirror buf_sa vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA
-xbuf_ra buf_sa vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ about 70 mV of degeneration against mirror noise
-xbuf_nb buf_first buf_mirror buf_sb vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xbuf_na
-xbuf_rb buf_sb vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ matches xbuf_ra
-xbuf_drive vref_low buf_first buf_sd vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ three quarters of the mirror at its current ratio, so the first stage idles balanced
-xbuf_rd buf_sd vss vss sky130_fd_pr__res_high_po w=0.69 l=32 $ same drop as xbuf_ra
-xbuf_source vref_low pbuf_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA
-xbuf_rz buf_first buf_zero vss sky130_fd_pr__res_high_po w=0.69 l=24 $ about 1/gm of xbuf_drive
-xbuf_cc1 buf_zero vref_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3 units, 5.5 pF, the pair's gate loads the output
-xbuf_cc2 buf_zero vref_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbuf_cc3 buf_zero vref_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 1, real pole
 * Every timing resistor is 2 um wide, because the fet corners move poly width by 11 nm a side
@@ -200,7 +175,6 @@ xcout11 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 cw_sum1 sum1 vss 50f $ wire estimate
 cw_ref1 ref1 vss 50f $ wire estimate
-cw_vref_low vref_low vss 30f $ wire estimate
 cw_sum2 sum2 vss 30f $ wire estimate
 cw_node2 node2 vss 50f $ wire estimate
 cw_sum3 sum3 vss 50f $ wire estimate

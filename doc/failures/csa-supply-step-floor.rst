@@ -36,28 +36,4 @@ The amplifier puts charge of its own on Cf. For a 1 mV step on ``vdd_input``, ``
 
 vref is a high-impedance node (10 Mohm and 40 pF). The copy network's return current is about 40 fC per mV, and it lifts vref by up to 0.6 mV. This peaks about 50 us after the step and decays over milliseconds through the vref filter. The output then sits 0.54 mV (4,700 electrons) above its baseline from 20 to 100 us (hand-run deck of 400 us at typical). Within the bench's 10 us window, this rise partly cancels the amplifier's own response. For the same reason, ``vdd_input`` now reaches vref between about 100 Hz and 10 kHz through the copies of Cpz and of the blocking capacitor. A stage-1 reference with a low impedance is needed, either a buffer of vref in the shaper or a lower-impedance vref from the bias generator. A buffer would have to stay under about 11 nV/rtHz to keep the noise row, and it costs about 20 uA, against 44 uA left in the power row.
 
-Input cascode and buffered stage-1 reference
---------------------------------------------
-
-Both causes above were then taken on. A PMOS cascode (``xcascode_in``, 1000/0.5) now sits between the input device and the fold node. Its gate is biased from ``vdd_input`` by a diode of the same current density and a 0.3 V drop (``xicas_*``, 5 uA from the follower sink's reference), and its filter capacitors return to ``vdd_input``. The input device keeps 0.22 V across it at typical, and the cascode 0.70 V. The copy of R1 now returns to ``vref_low``, a two-stage follower of vref in the shaper (``xbuf_*``, about 22 uA from OTA1's bias diode), and the copy of C1 returns to ``vss``, so that the follower sees no edge current.
-
-With the cascode alone, ``csa_out`` less ``vdd_input`` settles 33 uV above its baseline after a 1 mV step on ``vdd_input``, against 185 uV before, so the amplifier's own charge is down to about 0.12 fC (760 electrons). The bench read 4,975 electrons on ``vdd_input``, because the vref rise that used to cancel part of the response was still there. With the follower added, it read 352, 2,950 and 2,631 electrons on ``vdd``, ``vdd_input`` and ``vss`` (``signoff sim signoff/epihold.toml supply_step --corner typical``), and the noise rose from 1,434 to 1,481 electrons at fast_hot. Most of that rise is the follower's input pair (about 200 electrons in quadrature) and its mirror resistors (about 130). A filter on the follower's PMOS bias now removes its bias copy (about 90). With that filter, ``signoff sim signoff/epihold.toml supply_step --corner typical,slow_cold,fast_hot`` gave:
-
-============  ====  ==========  =====
-Corner        vdd   vdd_input   vss
-============  ====  ==========  =====
-typical       370   2,949       2,614
-slow_cold     321   3,160       2,874
-fast_hot      589   2,892       2,341
-============  ====  ==========  =====
-
-The noise row then read 1,417, 1,349 and 1,476 electrons at the same corners.
-
-What is left
-------------
-
-A hand-run deck with a 1 mV step on ``vdd_input`` at typical shows what remains. ``csa_out`` follows the step with the amplifier's closed-loop delay of about 85 ns, while the copy network moves ``ref1`` at once. The difference is a pulse of about 1 mV for 85 ns at stage 1's input, which the shaper reads as about 2,600 electrons (334 uV at the output, 0.6 us after the step). The follower also moves ``vref_low`` by up to 0.5 mV for about 0.3 us, because ``ref1`` jumps by 0.77 mV and the copy of R1 then draws 20 nA from it.
-
-The copy network should therefore be driven through a low-pass of about 85 ns, which matches the amplifier's response. A series resistor of about 11 kohm ahead of the copy of Cpz would do it, but its thermal noise reaches stage 1 with the same gain as the amplifier's output noise and would add about a fifth to the series noise. A resistor of about 2 kohm with 36 pF to ``vss`` is quieter, but it still costs about 30 electrons, which fast_hot does not have. Room in the noise row has to be found first, for example in the follower (a larger degeneration of its mirror) or in stage 2, the largest shaper contribution (792 electrons at fast_hot).
-
 The row stays open.
