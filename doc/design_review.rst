@@ -131,7 +131,7 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
      - high
-     - The amplifier has the pin ``vdd_input``, which is the input device's source and well and the detector's return, and every bench returns the detector to it. The amplifier's output then follows ``vdd_input``, so stage 1 takes it differentially against copies of its networks fed from ``vdd_input``, the input device is cascoded from ``vdd_input``, and the copy's reference is a follower of vref. A 1 mV step now reads at most 661 electrons on ``vdd`` and 3,160 on ``vdd_input`` (from 470,000 and 28,000). Three attempts are recorded in ``doc/failures/csa-supply-step-floor.rst``. What is left is the amplifier's 85 ns closed-loop delay against the copy network.
+     - The amplifier has the pin ``vdd_input``, which is the input device's source and well and the detector's return, and every bench returns the detector to it. The amplifier's output then follows ``vdd_input``, so stage 1 takes it differentially against copies of its networks fed from ``vdd_input``. A 1 mV step now reads at most 661 electrons on ``vdd`` and 4,735 on the worst pin (from 470,000 and 37,000). Three attempts are recorded in ``doc/failures/csa-supply-step-floor.rst``. The third, a cascoded input device with a buffered stage-1 reference, reached 3,160 electrons but took the noise row over 1500 at two crossings and was reverted. What is left is the amplifier's own charge on Cf and its 85 ns closed-loop delay against the copy network.
      - ``supply_step`` takes the shaper output against vss for a 1 mV step with a 20 ns edge on each supply pin, held by the project row ``supply_rejection`` (at most 1500 electrons), which is listed in ``signoff/pending``.
    * - D6
      - Two bias sinks of the amplifier were in triode at every corner, and its PMOS load was 36 mV from triode at slow_cold.

@@ -37,3 +37,10 @@ The amplifier puts charge of its own on Cf. For a 1 mV step on ``vdd_input``, ``
 vref is a high-impedance node (10 Mohm and 40 pF). The copy network's return current is about 40 fC per mV, and it lifts vref by up to 0.6 mV. This peaks about 50 us after the step and decays over milliseconds through the vref filter. The output then sits 0.54 mV (4,700 electrons) above its baseline from 20 to 100 us (hand-run deck of 400 us at typical). Within the bench's 10 us window, this rise partly cancels the amplifier's own response. For the same reason, ``vdd_input`` now reaches vref between about 100 Hz and 10 kHz through the copies of Cpz and of the blocking capacitor. A stage-1 reference with a low impedance is needed, either a buffer of vref in the shaper or a lower-impedance vref from the bias generator. A buffer would have to stay under about 11 nV/rtHz to keep the noise row, and it costs about 20 uA, against 44 uA left in the power row.
 
 The row stays open.
+
+Cascoded input device and buffered reference, not kept
+------------------------------------------------------
+
+A third attempt cascoded the input device with a PMOS whose gate was held to ``vdd_input`` through a filtered bias, so that the input device's drain followed ``vdd_input``, and returned the copy of R1 to a two-stage follower of vref (about 22 uA) instead of vref itself. The amplifier's own charge after a 1 mV step on ``vdd_input`` fell from 185 to 33 uV at ``csa_out``, and the worst pin read 2,949, 3,160 and 2,892 electrons at typical, slow_cold and fast_hot (``signoff sim signoff/epihold.toml supply_step --corner C``). What was left was the amplifier's closed-loop delay of about 85 ns, which the copy network does not have, so a 1 mV, 85 ns pulse still reached stage 1.
+
+The attempt was reverted because it broke binding and project rows at the crossings. The follower and the cascode's bias added about 50 electrons of noise, which took the noise row to 1,543 electrons at slow_cold with 70 C and 1,542 at ``ff_high`` (against 1500), and the cascode's drop took the shaper headroom at ``ss_low`` to 89 mV (against 100). Without it, the same crossings read 1,491 and 1,493 electrons and 106 mV (``signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70``, ``signoff sim crossings/crossings.toml noise --corner ff_high`` and ``... pulse --corner ss_low``). A fix of the delay mismatch needs a filter ahead of the copy of Cpz and room in the noise row, which stage 2 (about 890 electrons at those crossings) would have to give first.
