@@ -33,6 +33,9 @@ cheld held 0 2p
 * Without it, a Newton step can put volts across the res_xhigh_po discharge resistor, whose
 * voltage coefficient then overflows and ngspice reports an error before gmin stepping recovers.
 .nodeset v(det)=0.8 v(csa_out)=0.8
+* Seed the pole-zero chain between the amplifier's level and vref as well, because at slow_cold
+* with 1.9 V a Newton step put volts across one Rpz segment and its voltage coefficient overflowed.
+.nodeset v(xshaper.pz1)=0.7 v(xshaper.pz2)=0.6 v(xshaper.pz3)=0.5 v(xshaper.sum1)=0.45
 
 .control
 save v(shaper_out) v(csa_out)

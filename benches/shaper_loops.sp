@@ -198,7 +198,9 @@ vdd vdd 0 {vdd}
 iib1 vdd ib1 10u
 iib2 vdd ib2 10u
 iib3 vdd ib3 10u
-vrefsource refsource 0 0.5
+* Hold vref at the bias generator's typical level, because stage 2 idles near 2.9 vref and at
+* 1.7 V a vref of 0.5 V put its output against the supply.
+vrefsource refsource 0 0.46
 rref refsource vref 100
 
 * amplifier output held at its idle level

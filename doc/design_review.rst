@@ -112,12 +112,12 @@ The landed channel was read as a designer would and run at the crossings of the 
      - INL reached 1.40% at ``ss_low`` and 1.24% at fast_hot with 1.7 V and -20 C. Stage 2 hit a floor on the full-scale pulse at slow_cold, OTA3 slewed and its summing node left vref by 120 mV, and two input pairs were within 20 to 42 mV of triode at fast_hot.
      - high
      - OTA3 has a 200 uA source at lower saturation voltage, and all three OTAs have wider drivers and loads with lower gate levels. vref is a weighted sum of a PTAT branch and a replica of the amplifier's idle level, which cancels the level that Rpz carries into the shaper, so the baseline stays between 0.38 and 0.40 V everywhere. Stage 2 idles near 2.9 vref.
-     - ``pulse`` prints ``headroom_mv`` at 110% of full scale in both gains, held by the project row ``shaper_headroom`` (at least 100 mV) at the three corners and by ``shaper_headroom_passives`` in ``signoff/epihold_passives.toml`` at ``ss_low`` and ``ff_high``. ``linearity`` at the crossings is in ``doc/crossings.md``, and ``inl_low_gain_passives`` holds INL at the passive crossings (all run in CI).
+     - ``pulse`` prints ``headroom_mv`` at 110% of full scale in both gains, held by the project row ``shaper_headroom`` (at least 100 mV) at the three corners and by ``shaper_headroom_passives`` in ``signoff/epihold_passives.toml`` at ``ss_low`` and ``ff_high``. ``linearity`` at the crossings is in ``doc/crossings.md``: 0.097% at ``ss_low``, 0.152% at fast_hot with 1.7 V and -20 C, 0.507% at fast_hot with 1.7 V (from 1.40, 1.24 and 0.85%), and at most 0.08% elsewhere. ``inl_low_gain_passives`` holds INL at the passive crossings (all run in CI).
    * - D2
      - Peaking time reached 1.647 us at ``ff_high`` and 0.909 us at ``ss_low``, a spread of 1.81 to 1 against the window's 1.78 to 1.
      - high
      - The part that did not follow R times C was the transistor corner's poly CD in the 0.69 um wide res_high_po (3.2% more resistance at ff than at ss). The timing resistors are now 2 um wide, which leaves about 1.1%, and every timing resistor was scaled by 0.967 to centre the window. The kit's R and C spread and the resistors' temperature coefficient alone give about 1.76 to 1, so the margin left at the passive crossings is a few nanoseconds.
-     - ``pulse`` at every crossing (``doc/crossings.md``), and the project row ``peaking_time_passives`` at ``ss_low`` and ``ff_high`` (runs in CI).
+     - ``pulse`` at every crossing (``doc/crossings.md``): 0.911 us at ``ss_low`` and 1.583 us at ``ff_high``, 1.557 us at slow_cold with 70 C. The project row ``peaking_time_passives`` holds ``ss_low`` and ``ff_high`` (runs in CI).
    * - D3
      - The held-peak error passed because a 6 mV lag at the end of track and a 4 to 8 mV step at the start of read cancelled, both from the input pairs' gate charge on CH.
      - high
@@ -146,8 +146,8 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D8
      - ``pd_error`` chose its baseline, peaking time and full scale from the supply, which is wrong at a crossing.
      - low
-     - The baseline comes from the bench's own vref, and the peaking time and full scale from the corner's resistor and MIM parameters.
-     - ``pd_error`` at the crossings (``doc/crossings.md``).
+     - The peaking time and full scale come from the corner's resistor and MIM parameters, so the bench is right at a crossing. The baseline first came from the bench's vref, but the shaper's baseline no longer follows vref since D1 (0.38 to 0.40 V everywhere), so the bench takes it as 0.39 V. A top case peaks at 110% of the corner's full scale.
+     - ``pd_error`` at the crossings, once without mismatch (``doc/crossings.md``). With 16 samples at ``ss_low`` the top case reads 3.64 mV, which is listed in ``signoff/pending``.
    * - D9
      - The amplifier's bias filters take milliseconds after power-up, and nothing showed the channel working after a supply ramp.
      - medium

@@ -26,6 +26,7 @@ if {[catch {
     set mim_spacing 500
     set riser_width 80
     set shielded hold
+    set probed {hold minus amp diode}
     set shields {vss vdd}
 
     # Floor plan
@@ -412,6 +413,15 @@ if {[catch {
         label $port c metal3
         port make $index
         incr index
+    }
+
+    # Label the inner nets that the benches probe
+    # Under a planted fault only nets labelled in the top cell keep their names in the extraction.
+    foreach net $probed {
+        set track_y [lindex [dict get $net_tracks $net] 0]
+        lassign [dict get $extent "$net $track_y"] low high
+        box values [expr {$low - 40}] [expr {$track_y - 30}] [expr {$low + 20}] [expr {$track_y + 30}]
+        label $net c metal3
     }
 
     # Save the cell and write its GDS

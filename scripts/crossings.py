@@ -38,6 +38,14 @@ SAMPLED = (("pulse", "slow_cold"), ("pulse", "fast_hot"))
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (?:schematic|layout))?: (.*)$")
 
 
+def stretch_rows():
+    """Rows that are printed but gate nothing, so a miss there does not mark a crossing."""
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff" / "epihold.limits.toml").read_text())
+    return {row["name"] for row in limits.get("spec", []) if row.get("stretch")}
+
+
 def benches_in(config):
     text = (ROOT / config).read_text()
     return set(re.findall(r'(?m)^name\s*=\s*"(\w+)"', text))
@@ -71,11 +79,25 @@ def run(job, trees):
     try:
         print(f"crossings: {' '.join(words[2:])}", flush=True)
         done = subprocess.run(words, cwd=tree, capture_output=True, text=True, timeout=3600)
-        return label, words, done.returncode, done.stdout + done.stderr
+        return label, words, done.returncode, done.stdout + done.stderr + sample_spread(tree, words)
     except subprocess.TimeoutExpired:
         return label, words, -1, "time-out after 3600 s"
     finally:
         trees.put(tree)
+
+
+def sample_spread(tree, words):
+    """Range of the baseline over the mismatch samples of a sampled run, read from their figure logs."""
+    if "--samples" not in words or words[words.index("--samples") + 1] == "0":
+        return ""
+    bench, corner = words[3], words[5]
+    folder = tree / "build" / "signoff" / f"{Path(words[2]).stem}.sim.{bench}" / "spec" / bench
+    values = []
+    for log in sorted(folder.glob(f"{corner}_sample_*/post.log")):
+        values += [float(value) for value in re.findall(r"(?m)^baseline_v = (\S+)", log.read_text())]
+    if not values:
+        return "\nbaseline over samples: none found\n"
+    return f"\nbaseline over samples: {min(values):.4f} to {max(values):.4f} V in {len(values)} values\n"
 
 
 def summarise(code, output, bench):
@@ -90,7 +112,7 @@ def summarise(code, output, bench):
         return "run failed", f"exit {code}: {last[0][:200]}"
     if any(match[2] == "not measured" for match in rows):
         status = "run failed"
-    elif any(match[2] == "missed" for match in rows):
+    elif any(match[2] == "missed" and match[1] not in stretch_rows() for match in rows):
         status = "missed"
     else:
         status = "met"
@@ -152,8 +174,8 @@ def main():
         failures += status not in ("met", "figures only")
         summary = ""
         if "samples" in label:
-            found = [line for line in output.splitlines() if line.startswith(words[3] + " ")]
-            summary = f" ({found[0][:300]})" if found else ""
+            found = [line for line in output.splitlines() if line.startswith("baseline over samples")]
+            summary = f"; {found[0]}" if found else "; baseline over samples: not read"
         lines.append(f"| {words[3]} | {label} | {status} | {text.replace('|', '/')}{summary} | `{' '.join(words)}` |")
     TABLE.write_text("\n".join(lines[:8] + kept + lines[8:]) + "\n")
     print(f"crossings: {len(results)} runs, {failures} not met or failed; table in {TABLE.relative_to(ROOT)}")

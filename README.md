@@ -17,29 +17,43 @@ The input device's source and well are a pin of their own, `vdd_input`, which is
 
 ## Results
 
-Every figure below comes from `signoff run signoff/epihold.toml` on the schematic netlists of `circuits/` (no layout is extracted yet), at the corners in the next table. Held-peak error is the worst of 16 fixed-seed mismatch samples at each corner. A figure from an extracted layout or from the model will be marked as such.
+Every figure below comes from `signoff run signoff/epihold.toml` at the corners in the table after it. The peak detector is simulated as extracted from its layout, and every other block as its schematic with estimated wire loads, so the INL and held-peak rows are shown with the peak detector extracted. Held-peak error is the worst of 16 fixed-seed mismatch samples at each corner. The model does not exist yet, so no figure comes from it.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Low-gain INL, 1 to 100 MeV (`linearity`) | at most 1% FS | 0.016% | 0.175% | 0.556% | met on the schematic |
-| Held-peak error, 16 samples (`pd_error`) | at most 3 mV | 1.20 mV | 2.20 mV | 1.91 mV | met on the schematic |
-| Peaking time, both gains (`pulse`) | 0.9 to 1.6 us | 1.24 us | 1.55 us | 0.99 us | met |
-| Return 5 us after the peak (`pulse`) | at most 1% | 0.028% | 0.031% | 0.076% | met |
-| ENC at 75 pF, high gain (`noise`) | at most 1500 e | 1256 e | 1179 e | 1348 e | met |
-| ENC, stretch (`noise`) | at most 1000 e | 1256 e | 1179 e | 1348 e | not met (stretch) |
-| Channel power (`channel`) | at most 3 mW, typical | 2.76 mW | | | met |
-| Gain error, worse gain (`channel`) | at most 5% typical, 15% corners | 2.2% | 10.8% | 5.9% | met |
-| Amplifier phase margin (`csa_loop`) | at least 45° | 75.0° | 75.2° | 74.6° | met |
-| Shaper phase margins (`shaper_loops`) | at least 45° | 61.2° | 70.6° | 54.2° | met |
-| Peak detector phase margin (`pd_loop`) | at least 45° | 30.5° | 34.3° | 26.0° | not met, at 15 nA |
+| Low-gain INL, 1 to 100 MeV (`linearity`) | at most 1% FS | 0.012% | 0.036% | 0.077% | met, detector extracted |
+| Held-peak error, 16 samples (`pd_error`) | at most 3 mV | 1.23 mV | 1.71 mV | 1.66 mV | met, detector extracted |
+| Peaking time, both gains (`pulse`) | 0.9 to 1.6 us | 1.21 us | 1.53 us | 0.95 us | met |
+| Return 5 us after the peak (`pulse`) | at most 1% | 0.029% | 0.049% | 0.088% | met |
+| ENC at 75 pF, high gain (`noise`) | at most 1500 e | 1367 e | 1287 e | 1434 e | met |
+| ENC, stretch (`noise`) | at most 1000 e | 1367 e | 1287 e | 1434 e | not met (stretch) |
+| Channel power (`channel`) | at most 3 mW, typical | 2.92 mW | | | met |
+| Gain error, worse gain (`channel`) | at most 5% typical, 15% corners | 0.19% | 11.9% | 13.7% | met |
+| Amplifier phase margin (`csa_loop`) | at least 45° | 75.7° | 76.5° | 75.5° | met |
+| Shaper phase margins (`shaper_loops`) | at least 45° | 77.5° | 85.4° | 71.1° | met |
+| Peak detector phase margin (`pd_loop`) | at least 45° | 24.4° | 25.4° | 19.5° | not met, at 15 nA |
 | Bias current after ramps (`startup`) | 5 to 20 uA | 9.43 uA | 7.08 uA | 12.62 uA | met |
-| Bias settling (`startup`) | at most 20 us | 0.10 us | 0.28 us | 0.00 us | met |
+| Bias settling (`startup`) | at most 20 us | 0.11 us | 0.35 us | 0.00 us | met |
 | Model agreement | at most 1% FS | | | | the model is not written yet |
 | Sequencer bench, reset test, slack, routing | 0 failures, no negative slack | | | | not built yet |
 
-The held full-scale peaks at typical are 817.7 mV in low gain and 816.0 mV in high gain. The low-gain held peaks at 1, 3, 10, 30 and 100 MeV are 8.87, 25.2, 82.3, 245.6 and 817.7 mV at typical. The gain follows the MIM capacitance, which has no trim, so the full-scale peak moves from 714 mV at slow_cold to 847 mV at fast_hot. The typical gain is centred about 2% high to split that spread between the corners.
+The project holds these rows of its own as well.
 
-The peak detector's track loop has at least 57° from 100 nA of rectifier current up to the full-scale edge, but only 26 to 34° at 15 nA, the current of the smallest (1 MeV) event. That row is open, with its reason, in `signoff/pending`.
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Shaper headroom at 110% of full scale (`pulse`) | at least 100 mV | 226 mV | 238 mV | 149 mV | met |
+| Supply step of 1 mV, worst pin (`supply_step`) | at most 1500 e | 4196 e | 4735 e | 4221 e | not met |
+| Amplifier bias sinks, vds less vdsat (`csa_op`) | at least 0.15 V | 0.36 V | 0.26 V | 0.45 V | met |
+| Amplifier load, vds less vdsat (`csa_op`) | at least 0.136 V | 0.17 V | 0.14 V | 0.21 V | met |
+| Last of six full-scale events 30 us apart (`pulse_train`) | at most 1% FS | | 0.044% | | met, slow_cold only |
+
+The held full-scale peaks follow the MIM capacitance, which has no trim. The full-scale gain error is 0.19% at typical, and the peak moves about 12% low at slow_cold and 12 to 14% high at fast_hot.
+
+The peak detector's track loop has at least 52° from 100 nA of rectifier current up to the full-scale edge, but only 19 to 25° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
+
+At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (11.8° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 3.64 mV on a peak at 110% of full scale, which is listed in `signoff/pending`.
+
+Over 16 mismatch samples the shaper's baseline spreads from 0.356 to 0.422 V at fast_hot and from 0.360 to 0.410 V at slow_cold (`pulse` with `--samples 16`, in `doc/crossings.md`). The peak detector's input range starts at 0.35 V, so the lowest sample keeps 6 mV. The highest full-scale peak, 110% at `ss_low` or fast_hot, is about 1.40 V, which `pd_error`'s top case holds at every corner.
 
 | Corner | Process | vdd | Temperature | Resistors and MIM |
 |---|---|---|---|---|
@@ -75,7 +89,7 @@ The analog level `channel` has the ports vdd, vss, vdd_input, in, out, gain, tra
 | channel | `circuits/channel.spice` | level above every block |
 | sequencer | `rtl/sequencer.sv` | reset, track and read machine, 48 cycles of track, 40 of read, 8 of reset |
 
-The whole channel draws 1.53 mA at typical (the `channel` bench, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
+The whole channel draws 1.62 mA at typical (2.92 mW, the `channel` bench, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
 
 ## Operating conditions
 

@@ -15,60 +15,6 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
 | startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 75.9294 deg (at least 45) at slow_cold vdd=1.9; 2 values from 75.929 to 78.375 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| csa_loop | slow_cold at 70 C | met | stability_csa met: 74.528 deg (at least 45) at slow_cold temp=70.0; 2 values from 74.528 to 80.428 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
-| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.0445 deg (at least 45) at fast_hot vdd=1.7; 2 values from 74.044 to 77.84 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --samples 0` |
-| csa_loop | fast_hot at -20 C | met | stability_csa met: 75.1016 deg (at least 45) at fast_hot temp=-20.0; 2 values from 75.102 to 77.315 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
-| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 75.0948 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 2 values from 75.095 to 77.248 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| csa_loop | typical at 1.7 V | met | stability_csa met: 75.2505 deg (at least 45) at typical vdd=1.7; 2 values from 75.251 to 78.143 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --samples 0` |
-| csa_loop | typical at 1.9 V | met | stability_csa met: 75.1442 deg (at least 45) at typical vdd=1.9; 2 values from 75.144 to 78.364 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --samples 0` |
-| csa_loop | ss_low | met | stability_csa met: 75.7463 deg (at least 45) at ss_low; 2 values from 75.746 to 78.043 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
-| csa_loop | ff_high | met | stability_csa met: 74.1893 deg (at least 45) at ff_high; 2 values from 74.189 to 77.926 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
-| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442734 V (at least 0.15) at slow_cold vdd=1.9; csa_load_margin met: 0.154439 V (at least 0.136) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --samples 0` |
-| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.177464 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
-| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7; csa_load_margin met: 0.183518 V (at least 0.136) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --samples 0` |
-| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160914 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
-| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7; csa_load_margin met: 0.145558 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7; csa_load_margin met: 0.165737 V (at least 0.136) at typical vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --samples 0` |
-| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9; csa_load_margin met: 0.18213 V (at least 0.136) at typical vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --samples 0` |
-| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140076 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
-| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190604 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
-| supply_step | slow_cold at 1.9 V | missed | supply_rejection missed: 3005.35 e- (at most 1500) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --samples 0` |
-| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 3561.72 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
-| supply_step | fast_hot at 1.7 V | missed | supply_rejection missed: 2988.95 e- (at most 1500) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --samples 0` |
-| supply_step | fast_hot at -20 C | missed | supply_rejection missed: 2808.42 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
-| supply_step | fast_hot at 1.7 V and -20 C | missed | supply_rejection missed: 2947.2 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| supply_step | typical at 1.7 V | missed | supply_rejection missed: 3017.48 e- (at most 1500) at typical vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --samples 0` |
-| supply_step | typical at 1.9 V | missed | supply_rejection missed: 2905.44 e- (at most 1500) at typical vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --samples 0` |
-| supply_step | ss_low | missed | supply_rejection missed: 3035.35 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
-| supply_step | ff_high | missed | supply_rejection missed: 2927.63 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
-| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5114 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9; 2 values from 1.4974 to 1.5114; return_to_baseline met: 0.0586 % (at most 1) at slow_cold vdd=1.9; 2 values from 0.0518 to 0.0586; shaper_headroom met: 249.3 mV (at least 100) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --samples 0` |
-| pulse | slow_cold at 70 C | met | peaking_time met: 1.5568 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5568; return_to_baseline met: 0.0919 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0674 to 0.0919; shaper_headroom met: 124.6 mV (at least 100) at slow_cold temp=70.0; 2 values from 124.6 to 125.4 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
-| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9554 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7; 2 values from 0.9554 to 0.9594; return_to_baseline met: 0.3203 % (at most 1) at fast_hot vdd=1.7; 2 values from 0.0813 to 0.3203; shaper_headroom met: 119.4 mV (at least 100) at fast_hot vdd=1.7; 2 values from 119.4 to 120.7 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --samples 0` |
-| pulse | fast_hot at -20 C | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9134 to 0.9214; return_to_baseline met: 0.0213 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.007 to 0.0213; shaper_headroom met: 229.1 mV (at least 100) at fast_hot temp=-20.0; 2 values from 229.1 to 237.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
-| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9251 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.9251 to 0.9334; return_to_baseline met: 0.0333 % (at most 1) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.0069 to 0.0333; shaper_headroom met: 119.3 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7; 2 values from 119.3 to 131.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pulse | typical at 1.7 V | met | peaking_time met: 1.2174 us (at least 0.9, at most 1.6) at typical vdd=1.7; 2 values from 1.2174 to 1.2254; return_to_baseline met: 0.0395 % (at most 1) at typical vdd=1.7; 2 values from 0.0149 to 0.0395; shaper_headroom met: 188.2 mV (at least 100) at typical vdd=1.7; 2 values from 188.2 to 190 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --samples 0` |
-| pulse | typical at 1.9 V | met | peaking_time met: 1.2054 us (at least 0.9, at most 1.6) at typical vdd=1.9; 2 values from 1.2054 to 1.2134; return_to_baseline met: 0.0185 % (at most 1) at typical vdd=1.9; 2 values from 0.0102 to 0.0185; shaper_headroom met: 245.5 mV (at least 100) at typical vdd=1.9; 2 values from 245.5 to 245.6 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --samples 0` |
-| pulse | ss_low | missed | peaking_time met: 0.9111 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9111 to 0.9194; return_to_baseline met: 0.0205 % (at most 1) at ss_low; 2 values from 0.0065 to 0.0205; shaper_headroom missed: 88.8 mV (at least 100) at ss_low; 2 values from 88.8 to 101.9, 1 outside | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
-| pulse | ff_high | met | peaking_time met: 1.5834 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5754 to 1.5834; return_to_baseline met: 0.1769 % (at most 1) at ff_high; 2 values from 0.0902 to 0.1769; shaper_headroom met: 113.8 mV (at least 100) at ff_high; 2 values from 113.8 to 117.6 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
-| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.2738 deg (at least 45) at slow_cold vdd=1.9; 3 values from 86.274 to 123.85 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --samples 0` |
-| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.2043 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.204 to 124.64 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.5358 deg (at least 45) at fast_hot vdd=1.7; 3 values from 70.536 to 117.87 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --samples 0` |
-| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.4176 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.418 to 121.44 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.6673 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 3 values from 74.667 to 121.15 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.1932 deg (at least 45) at typical vdd=1.7; 3 values from 77.193 to 123.94 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --samples 0` |
-| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8289 deg (at least 45) at typical vdd=1.9; 3 values from 77.829 to 123.96 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --samples 0` |
-| shaper_loops | ss_low | met | stability_shaper met: 74.9576 deg (at least 45) at ss_low; 3 values from 74.958 to 120.49 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
-| shaper_loops | ff_high | met | stability_shaper met: 80.1479 deg (at least 45) at ff_high; 3 values from 80.148 to 124.94 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
-| noise | slow_cold at 1.9 V | missed | noise met: 1332.52 e- (at most 1500) at slow_cold vdd=1.9; noise_stretch missed: 1332.52 e- (at most 1000) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --samples 0` |
-| noise | slow_cold at 70 C | missed | noise missed: 1542.79 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1542.79 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
-| noise | fast_hot at 1.7 V | missed | noise met: 1496.66 e- (at most 1500) at fast_hot vdd=1.7; noise_stretch missed: 1496.66 e- (at most 1000) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --samples 0` |
-| noise | fast_hot at -20 C | missed | noise met: 1279.23 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1279.23 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
-| noise | fast_hot at 1.7 V and -20 C | missed | noise met: 1293.92 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7; noise_stretch missed: 1293.92 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| noise | typical at 1.7 V | missed | noise met: 1424.41 e- (at most 1500) at typical vdd=1.7; noise_stretch missed: 1424.41 e- (at most 1000) at typical vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --samples 0` |
-| noise | typical at 1.9 V | missed | noise met: 1410.29 e- (at most 1500) at typical vdd=1.9; noise_stretch missed: 1410.29 e- (at most 1000) at typical vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --samples 0` |
-| noise | ss_low | missed | noise met: 1292.42 e- (at most 1500) at ss_low; noise_stretch missed: 1292.42 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
-| noise | ff_high | missed | noise missed: 1541.56 e- (at most 1500) at ff_high; noise_stretch missed: 1541.56 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
 | pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39114, out_small=0.39895, out_large=1.1257, out_top=1.1995, hold_none=0.39107, hold_small=0.3989, hold_large=1.1244, hold_top=1.1983, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-9.2149e-05, bias=7.3048e-06, error_none_mv=1.1375, error_small_mv=0.9499, error_large_mv=0.297, error_top_mv=0.166, error_mv=1.1375, lag_none_mv=1.0708, lag_small_mv=0.9037, lag_large_mv=-1.001, lag_top_mv=-1.084, read_step_none_mv=0.0667, read_step_small_mv=0.0462, read_step_large_mv=1.298, read_step_top_mv=1.25, lag_mv=-1.084 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
 | pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39117, out_small=0.39884, out_large=1.1259, out_top=1.1997, hold_none=0.39101, hold_small=0.39873, hold_large=1.1242, hold_top=1.1981, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011297, bias=8.9681e-06, error_none_mv=1.1658, error_small_mv=0.8425, error_large_mv=0.471, error_top_mv=0.337, error_mv=1.1658, lag_none_mv=1.0132, lag_small_mv=0.7285, lag_large_mv=-1.202, lag_top_mv=-1.211, read_step_none_mv=0.1526, read_step_small_mv=0.114, read_step_large_mv=1.673, read_step_top_mv=1.548, lag_mv=-1. | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
 | pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39148, out_small=0.39899, out_large=1.3111, out_top=1.4014, hold_none=0.39126, hold_small=0.39878, hold_large=1.309, hold_top=1.401, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015526, bias=1.2319e-05, error_none_mv=1.4833, error_small_mv=0.9923, error_large_mv=-0.252, error_top_mv=-2.055, error_mv=2.055, lag_none_mv=1.2648, lag_small_mv=0.7798, lag_large_mv=-2.364, lag_top_mv=-2.442, read_step_none_mv=0.2185, read_step_small_mv=0.2125, read_step_large_mv=2.112, read_step_top_mv=0.387, lag_mv=-2.442 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
@@ -87,14 +33,68 @@ its layout, every other block as its schematic. Do not edit by hand.
 | pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 24.485 deg (at least 45) at typical vdd=1.9; 5 values from 24.485 to 84.701, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
 | pd_loop | ss_low | missed | stability_peak_detector missed: 11.82 deg (at least 45) at ss_low; 5 values from 11.82 to 88.85, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
 | pd_loop | ff_high | missed | stability_peak_detector missed: 30.1172 deg (at least 45) at ff_high; 5 values from 30.117 to 85.668, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0267 % (at most 1) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0119 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.3032 % (at most 1) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0186 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.0819 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0278 % (at most 1) at typical vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0113 % (at most 1) at typical vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0849 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.0344 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
-| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5114 to 1.5274; return_to_baseline met: 0.0621 % (at most 1) at slow_cold; 2 values from 0.0531 to 0.0621; shaper_headroom met: 239.1 mV (at least 100) at slow_cold; 2 values from 239.1 to 239.2 (pulse slow_cold: baseline_v=0.39198, peak_mv=706.26..706.63, peaking_us=1.5114..1.5274, return_pct=0.0531..0.0621, headroom_mv=239.1..239.2) | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
-| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9434 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9434 to 0.9454; return_to_baseline met: 0.0271 % (at most 1) at fast_hot; 2 values from 0.0041 to 0.0271; shaper_headroom met: 147.2 mV (at least 100) at fast_hot; 2 values from 147.2 to 151.2 (pulse fast_hot: baseline_v=0.39877, peak_mv=897.64..911.98, peaking_us=0.9434..0.9454, return_pct=0.0041..0.0271, headroom_mv=147.2..151.2) | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
+| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 76.2741 deg (at least 45) at slow_cold vdd=1.9; 2 values from 76.274 to 78.771 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --samples 0` |
+| csa_loop | slow_cold at 70 C | met | stability_csa met: 75.0226 deg (at least 45) at slow_cold temp=70.0; 2 values from 75.023 to 81.002 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
+| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.8152 deg (at least 45) at fast_hot vdd=1.7; 2 values from 74.815 to 78.651 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --samples 0` |
+| csa_loop | fast_hot at -20 C | met | stability_csa met: 75.6864 deg (at least 45) at fast_hot temp=-20.0; 2 values from 75.686 to 77.922 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
+| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 75.6966 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 2 values from 75.697 to 77.878 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| csa_loop | typical at 1.7 V | met | stability_csa met: 75.7549 deg (at least 45) at typical vdd=1.7; 2 values from 75.755 to 78.688 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --samples 0` |
+| csa_loop | typical at 1.9 V | met | stability_csa met: 75.6206 deg (at least 45) at typical vdd=1.9; 2 values from 75.621 to 78.892 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --samples 0` |
+| csa_loop | ss_low | met | stability_csa met: 76.1764 deg (at least 45) at ss_low; 2 values from 76.176 to 78.51 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
+| csa_loop | ff_high | met | stability_csa met: 74.8389 deg (at least 45) at ff_high; 2 values from 74.839 to 78.6 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
+| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9; csa_load_margin met: 0.15442 V (at least 0.136) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --samples 0` |
+| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.176627 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
+| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7; csa_load_margin met: 0.183438 V (at least 0.136) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --samples 0` |
+| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160838 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
+| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7; csa_load_margin met: 0.145473 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7; csa_load_margin met: 0.16571 V (at least 0.136) at typical vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --samples 0` |
+| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9; csa_load_margin met: 0.182021 V (at least 0.136) at typical vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --samples 0` |
+| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140063 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
+| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190466 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
+| supply_step | slow_cold at 1.9 V | missed | supply_rejection missed: 4656.51 e- (at most 1500) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --samples 0` |
+| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 4909.34 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
+| supply_step | fast_hot at 1.7 V | missed | supply_rejection missed: 4611.38 e- (at most 1500) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --samples 0` |
+| supply_step | fast_hot at -20 C | missed | supply_rejection missed: 3877.09 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
+| supply_step | fast_hot at 1.7 V and -20 C | missed | supply_rejection missed: 3980.33 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| supply_step | typical at 1.7 V | missed | supply_rejection missed: 4242.67 e- (at most 1500) at typical vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --samples 0` |
+| supply_step | typical at 1.9 V | missed | supply_rejection missed: 4167.61 e- (at most 1500) at typical vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --samples 0` |
+| supply_step | ss_low | missed | supply_rejection missed: 4029.48 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
+| supply_step | ff_high | missed | supply_rejection missed: 4401.12 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0269 % (at most 1) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0139 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.5069 % (at most 1) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0208 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1519 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.053 % (at most 1) at typical vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0121 % (at most 1) at typical vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0966 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.082 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5114 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9; 2 values from 1.4974 to 1.5114; return_to_baseline met: 0.0448 % (at most 1) at slow_cold vdd=1.9; 2 values from 0.0428 to 0.0448; shaper_headroom met: 246.9 mV (at least 100) at slow_cold vdd=1.9; 2 values from 246.9 to 247 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --samples 0` |
+| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5554 to 1.5574; return_to_baseline met: 0.0974 % (at most 1) at slow_cold temp=70.0; 2 values from 0.062 to 0.0974; shaper_headroom met: 123.8 mV (at least 100) at slow_cold temp=70.0; 2 values from 123.8 to 124.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
+| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9534 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7; 2 values from 0.9534 to 0.9594; return_to_baseline met: 0.6647 % (at most 1) at fast_hot vdd=1.7; 2 values from 0.1869 to 0.6647; shaper_headroom met: 120.3 mV (at least 100) at fast_hot vdd=1.7; 2 values from 120.3 to 122.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --samples 0` |
+| pulse | fast_hot at -20 C | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9134 to 0.9214; return_to_baseline met: 0.007 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0014 to 0.007; shaper_headroom met: 230.8 mV (at least 100) at fast_hot temp=-20.0; 2 values from 230.8 to 235.3 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
+| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9252 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.9252 to 0.9334; return_to_baseline met: 0.1087 % (at most 1) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.0252 to 0.1087; shaper_headroom met: 138.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7; 2 values from 138.6 to 140.2 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pulse | typical at 1.7 V | met | peaking_time met: 1.2194 us (at least 0.9, at most 1.6) at typical vdd=1.7; 2 values from 1.2194 to 1.2254; return_to_baseline met: 0.0839 % (at most 1) at typical vdd=1.7; 2 values from 0.0261 to 0.0839; shaper_headroom met: 187.8 mV (at least 100) at typical vdd=1.7; 2 values from 187.8 to 190.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --samples 0` |
+| pulse | typical at 1.9 V | met | peaking_time met: 1.2074 us (at least 0.9, at most 1.6) at typical vdd=1.9; 2 values from 1.2074 to 1.2134; return_to_baseline met: 0.0188 % (at most 1) at typical vdd=1.9; 2 values from 0.0093 to 0.0188; shaper_headroom met: 243.1 mV (at least 100) at typical vdd=1.9; 2 values from 243.1 to 243.2 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --samples 0` |
+| pulse | ss_low | met | peaking_time met: 0.9111 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9111 to 0.9193; return_to_baseline met: 0.0202 % (at most 1) at ss_low; 2 values from 0.0027 to 0.0202; shaper_headroom met: 105.7 mV (at least 100) at ss_low; 2 values from 105.7 to 106.9 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
+| pulse | ff_high | met | peaking_time met: 1.5834 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5774 to 1.5834; return_to_baseline met: 0.3314 % (at most 1) at ff_high; 2 values from 0.128 to 0.3314; shaper_headroom met: 114.7 mV (at least 100) at ff_high; 2 values from 114.7 to 116.9 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
+| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.292 deg (at least 45) at slow_cold vdd=1.9; 3 values from 86.292 to 123.87 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --samples 0` |
+| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.1974 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.197 to 124.66 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6044 deg (at least 45) at fast_hot vdd=1.7; 3 values from 70.604 to 118.06 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --samples 0` |
+| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.4478 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.448 to 121.49 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.713 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 3 values from 74.713 to 121.22 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.211 deg (at least 45) at typical vdd=1.7; 3 values from 77.211 to 123.96 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --samples 0` |
+| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8305 deg (at least 45) at typical vdd=1.9; 3 values from 77.831 to 123.97 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --samples 0` |
+| shaper_loops | ss_low | met | stability_shaper met: 75.0077 deg (at least 45) at ss_low; 3 values from 75.008 to 120.55 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
+| shaper_loops | ff_high | met | stability_shaper met: 80.1921 deg (at least 45) at ff_high; 3 values from 80.192 to 125.27 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
+| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5134 to 1.5274; return_to_baseline met: 0.0494 % (at most 1) at slow_cold; 2 values from 0.044 to 0.0494; shaper_headroom met: 238.1 mV (at least 100) at slow_cold; baseline over samples: 0.3601 to 0.4098 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
+| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9454 to 0.9474; return_to_baseline met: 0.0877 % (at most 1) at fast_hot; 2 values from 0.0182 to 0.0877; shaper_headroom met: 149 mV (at least 100) at fast_hot; 2 values from 149 to 151.8; baseline over samples: 0.3556 to 0.4223 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
+| noise | slow_cold at 1.9 V | met | noise met: 1273.83 e- (at most 1500) at slow_cold vdd=1.9; noise_stretch missed: 1273.83 e- (at most 1000) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --samples 0` |
+| noise | slow_cold at 70 C | met | noise met: 1490.85 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1490.85 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
+| noise | fast_hot at 1.7 V | met | noise met: 1456.8 e- (at most 1500) at fast_hot vdd=1.7; noise_stretch missed: 1456.8 e- (at most 1000) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --samples 0` |
+| noise | fast_hot at -20 C | met | noise met: 1233.21 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1233.21 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
+| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1246.47 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7; noise_stretch missed: 1246.47 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| noise | typical at 1.7 V | met | noise met: 1374.79 e- (at most 1500) at typical vdd=1.7; noise_stretch missed: 1374.79 e- (at most 1000) at typical vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --samples 0` |
+| noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --samples 0` |
+| noise | ss_low | met | noise met: 1242.9 e- (at most 1500) at ss_low; noise_stretch missed: 1242.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
+| noise | ff_high | met | noise met: 1493.04 e- (at most 1500) at ff_high; noise_stretch missed: 1493.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
