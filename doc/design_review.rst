@@ -151,5 +151,5 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D9
      - The amplifier's bias filters take milliseconds after power-up, and nothing showed the channel working after a supply ramp.
      - medium
-     - Full function (the amplifier's output within 1 mV of its idle level and the supply currents within 1% of final) comes 3.0 ms after a 10 us supply ramp at typical, 3.7 ms at slow_cold and 2.5 ms at fast_hot.
+     - Full function (the amplifier's output within 1 mV of its idle level and the supply currents within 1% of final) comes 3.0 ms after a 10 us supply ramp at typical, 3.7 ms at slow_cold and 2.4 ms at fast_hot. The bench holds the bias generator and the amplifier, not the shaper's load on vref.
      - ``make powerup`` (outside CI), figures in the README.

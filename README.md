@@ -99,11 +99,11 @@ The whole channel draws 1.62 mA at typical (2.92 mW, the `channel` bench, averag
 | Temperature | -20 to 70 C |
 | Detector | 75 pF, returned to `vdd_input` |
 | Shortest sustained spacing of full-scale events | 30 us |
-| Time to full function after a supply ramp | 3.0 ms at typical, 3.7 ms at slow_cold, 2.5 ms at fast_hot |
+| Time to full function after a supply ramp | 3.0 ms at typical, 3.7 ms at slow_cold, 2.4 ms at fast_hot |
 
 Full-scale events pile up at the amplifier's output, which recovers with a 20 us time constant (25 us at slow_cold). At slow_cold a train of six full-scale events 30 us apart holds the last one within 0.04% of full scale of the first, with the amplifier's output down to 0.25 V, and 20 us apart within 0.87%, with the output down to 0.16 V (`signoff sim signoff/epihold.toml pulse_train --corner slow_cold --at spacing=20e-6`). The `pulse_train` bench holds the 30 us spacing at slow_cold.
 
-The amplifier's bias filters end near 500 Hz, so the channel needs a few milliseconds after power-up. Full function means the amplifier's output within 1 mV of its idle level and the supply currents within 1% of their final values, after a 10 us supply ramp (`make powerup`).
+The amplifier's bias filters end near 500 Hz, so the channel needs a few milliseconds after power-up. Full function means the amplifier's output within 1 mV of its idle level and the supply currents within 1% of their final values, after a 10 us supply ramp (`make powerup`, which ramps the bias generator and the amplifier; the shaper's load on vref is not in that bench).
 
 ## Layout
 
