@@ -59,6 +59,13 @@ save v(out) v(valid) v(xdut.shaper_out) v(xdut.csa_out)
 let stop = 3u + 5*spacing + 8u
 tran 2n $&stop
 
+* preset every result, so a measure that finds nothing is caught
+let first_base = 1e6
+let last_base = 1e6
+let first_held = 1e6
+let last_held = 1e6
+let csa_floor = 1e6
+
 * held peaks of the first and last events over their baselines
 let last_base_time = 2.98u + 5*spacing
 meas tran first_base find v(xdut.shaper_out) at=2.98u
@@ -68,14 +75,20 @@ meas tran last_held find v(out) when v(valid)=0.9 fall=6
 meas tran csa_floor min v(xdut.csa_out) from=3u to=$&stop
 
 * report figures
-let first_mv = 1000 * (first_held - first_base)
-let last_mv = 1000 * (last_held - last_base)
-let error_pct = 100 * abs(last_mv - first_mv) / 800
-let spacing_us = spacing * 1e6
-echo "spacing_us = $&spacing_us"
-echo "isolated_held_mv = $&first_mv"
-echo "last_held_mv = $&last_mv"
-echo "csa_out_min_v = $&csa_floor"
-echo "train_error_pct = $&error_pct"
+let found = abs(first_base) lt 1e5 & abs(last_base) lt 1e5 & abs(first_held) lt 1e5
+let found = found & abs(last_held) lt 1e5 & abs(csa_floor) lt 1e5
+if found
+  let first_mv = 1000 * (first_held - first_base)
+  let last_mv = 1000 * (last_held - last_base)
+  let error_pct = 100 * abs(last_mv - first_mv) / 800
+  let spacing_us = spacing * 1e6
+  echo "spacing_us = $&spacing_us"
+  echo "isolated_held_mv = $&first_mv"
+  echo "last_held_mv = $&last_mv"
+  echo "csa_out_min_v = $&csa_floor"
+  echo "train_error_pct = $&error_pct"
+else
+  echo "pulse_train: a measure failed, no figure"
+end
 .endc
 .end

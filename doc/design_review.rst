@@ -121,7 +121,7 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D3
      - The held-peak error passed because a 6 mV lag at the end of track and a 4 to 8 mV step at the start of read cancelled, both from the input pairs' gate charge on CH.
      - high
-     - The four input pairs are 40/0.5 um instead of 40/1 um, which cuts the charge they trade with CH. Without mismatch the full-scale lag and step are now -2.2/+2.3 mV at typical, -2.5/+1.7 at slow_cold and -2.8/+3.2 at fast_hot. Over mismatch both spread by about 5 mV, which is the OTA's offset that the two phases cancel by design. The drawn layout runs the hold node's tracks between vss and vdd tracks, because a switched line beside hold stepped CH by 18 mV in the first extraction.
+     - The four input pairs are 40/0.5 um instead of 40/1 um, which cuts the charge they trade with CH. Without mismatch the full-scale lag and step were -2.2/+2.3 mV at typical, -2.5/+1.7 at slow_cold and -2.8/+3.2 at fast_hot on the schematic (``signoff sim signoff/epihold.toml pd_error --corner C --samples 0``, before the layout), and at most -3.0/+2.1 mV on the extracted cell at the crossings (``doc/crossings.md``). Over mismatch both spread by about 5 mV, which is the OTA's offset that the two phases cancel by design. The drawn layout runs the hold node's tracks between vss and vdd tracks, because a switched line beside hold stepped CH by 18 mV in the first extraction.
      - ``pd_error`` prints ``lag_mv`` and ``read_step_mv`` beside ``error_mv``, on the extracted layout in both configurations (runs in CI).
    * - D4
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.

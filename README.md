@@ -51,7 +51,7 @@ The held full-scale peaks follow the MIM capacitance, which has no trim. The ful
 
 The peak detector's track loop has at least 52° from 100 nA of rectifier current up to the full-scale edge, but only 19 to 25° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
 
-At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (11.8° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 3.64 mV on a peak at 110% of full scale, which is listed in `signoff/pending`.
+At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (11.8° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 3.64 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`), which is listed in `signoff/pending`.
 
 Over 16 mismatch samples the shaper's baseline spreads from 0.356 to 0.422 V at fast_hot and from 0.360 to 0.410 V at slow_cold (`pulse` with `--samples 16`, in `doc/crossings.md`). The peak detector's input range starts at 0.35 V, so the lowest sample keeps 6 mV. The highest full-scale peak, 110% at `ss_low` or fast_hot, is about 1.40 V, which `pd_error`'s top case holds at every corner.
 
@@ -107,7 +107,7 @@ The amplifier's bias filters end near 500 Hz, so the channel needs a few millise
 
 ## Layout
 
-The peak detector is drawn by `layout/peak_detector.tcl`, a Magic script that reads the cell's netlist, makes every device from the kit's generators and places the MOSFETs in rows from a floor plan. The input pairs are split into units in a common-centroid ABBA row with a dummy at each end, the rectifier's mirror unit sits among its diode units, and CH is two MIM units beside the kick capacitor. Each terminal drops on metal2 to a metal3 track of its net below its row, nets that span rows are joined at the right edge, and the hold node's tracks run between a vss and a vdd track, because a switched line beside hold stepped CH by 18 mV in the first extraction. `make layout` writes `build/layout/peak_detector.gds`, and `make layout-png` draws `doc/peak_detector_layout.png`.
+The peak detector is drawn by `layout/peak_detector.tcl`, a Magic script that reads the cell's netlist, makes every device from the kit's generators and places the MOSFETs in rows from a floor plan. The input pairs are split into units in a common-centroid ABBA row with a dummy at each end, the rectifier's mirror unit sits among its diode units, and CH is two MIM units beside the kick capacitor. Each terminal drops on metal2 to a metal3 track of its net below its row, nets that span rows are joined at the right edge, and the hold node's tracks run between a vss and a vdd track, because a switched line beside hold stepped CH by 18 mV in the first extraction (`doc/failures/pd-layout-hold-coupling.rst`). `make layout` writes `build/layout/peak_detector.gds`, and `make layout-png` draws `doc/peak_detector_layout.png`.
 
 ![Peak detector layout](doc/peak_detector_layout.png)
 
