@@ -59,7 +59,7 @@ Findings of the plan review
      - ``valid`` rose with read while ``out`` still slewed from the OTA's rail.
      - medium
      - ``valid`` rises on the ninth cycle of read, and benches take ``out`` at the end of ``valid``.
-     - ``channel`` takes ``out`` at the end of ``valid`` (runs in CI). The logic bench that checks the delay is not built yet (pending). A scratch co-simulation of the sequencer showed ``valid`` rising 400 ns after ``read``.
+     - ``channel`` takes ``out`` at the end of ``valid`` (runs in CI). ``logic`` checks on every cycle that ``valid`` rises on the ninth cycle of read and falls with it (runs in CI). A scratch co-simulation of the sequencer showed ``valid`` rising 400 ns after ``read``.
 
 Cases of the second reading
 ---------------------------

@@ -122,6 +122,7 @@ You need the `signoff` command, the project's tested sign-off tool, as well as n
 | `make sim` | runs the whole channel with its sequencer at typical and prints the held peaks (`held_low_mv`, `held_high_mv`) |
 | `make layout` | draws the peak detector with Magic into `build/layout/peak_detector.gds` |
 | `make layout-png` | draws `doc/peak_detector_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
+| `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus, and prints `failures` and `unknown_outputs` |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest benches at the crossings of supply, temperature and passives, outside CI, and writes `doc/crossings.md` |
 | `make powerup` | ramps bias and amplifier up once at each corner, outside CI, and prints the time to full function |
