@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff crossings clean
 
 all: rtl layout
 
@@ -34,6 +34,10 @@ doc/peak_detector_layout.png: build/layout/peak_detector.gds scripts/layout_png.
 # Run the whole channel at typical and print the held peaks
 sim: rtl
 	signoff sim signoff/epihold.toml channel --corner typical
+
+# Place and route the sequencer and print its slacks and routing violations
+flow:
+	$(PYTHON) scripts/flow.py
 
 # Unit tests, then every sign-off configuration
 test: pytest signoff
