@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim logic test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim logic flow test pytest signoff crossings clean
 
 all: rtl layout
 
@@ -38,6 +38,10 @@ sim: rtl
 # Run the sequencer's testbench and reset test under Icarus
 logic:
 	$(PYTHON) scripts/logic.py
+
+# Place and route the sequencer and print its slacks and routing violations
+flow:
+	$(PYTHON) scripts/flow.py
 
 # Unit tests, then every sign-off configuration
 test: pytest signoff
