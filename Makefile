@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim logic flow test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim logic flow records sweep test pytest signoff crossings clean
 
 all: rtl layout
 
@@ -68,3 +68,13 @@ powerup:
 	@for corner in typical slow_cold fast_hot; do \
 	    signoff sim powerup/powerup.toml powerup --corner $$corner; \
 	done
+
+# Run the model bench at the three corners and write the model's long records
+records: rtl layout
+	signoff sim signoff/epihold.toml model --corner typical,slow_cold,fast_hot --out build/records
+	$(PYTHON) scripts/records.py build/records/spec/model
+
+# Run the whole channel at twenty energies at the three corners, outside CI, keeping failed runs
+sweep: rtl layout
+	-signoff sim records/sweep.toml sweep --corner typical,slow_cold,fast_hot --out build/sweep
+	$(PYTHON) scripts/sweep.py --collect build/sweep/spec/sweep
