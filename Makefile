@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean datasheet
 
 all: rtl layout
 
@@ -60,3 +60,7 @@ powerup:
 	@for corner in typical slow_cold fast_hot; do \
 	    signoff sim powerup/powerup.toml powerup --corner $$corner; \
 	done
+
+# Draw the datasheet's figures and tables from a full signoff run in build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py
