@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim logic flow records sweep test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim logic flow records sweep datasheet test pytest signoff crossings clean
 
 all: rtl layout
 
@@ -78,3 +78,7 @@ records: rtl layout
 sweep: rtl layout
 	-signoff sim records/sweep.toml sweep --corner typical,slow_cold,fast_hot --out build/sweep
 	$(PYTHON) scripts/sweep.py --collect build/sweep/spec/sweep
+
+# Draw the datasheet's figures and tables from a full signoff run in build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py
