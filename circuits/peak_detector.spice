@@ -17,9 +17,12 @@ xmb6 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0
 * The pairs are short because the charge that their channels and wells exchange with hold, as
 * minus falls after the peak and returns in read, scales with the square of L. At L = 1 um it
 * moved hold by 5 to 7 mV and back.
-xmtn1 tail_n ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units, 30 uA
+* The nfet pair works alone above about 0.8 V, so its tail sets the tracking speed at the top
+* of the range. Three units left a 5 mV lag at 1.4 V with ss devices and low passives.
+xmtn1 tail_n ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
 xmtn2 tail_n ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtn3 tail_n ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtn4 tail_n ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 fold_p1 hold tail_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt, short for little gate charge on hold
 xmn2 fold_p2 minus tail_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmtp1 tail_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units, 20 uA
@@ -70,8 +73,10 @@ xmreset in reset_on hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * The input switch opens only for read, so no gate edge reaches the input while track starts.
 xmin in read_off minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives gate load only
 xminp in read_on minus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfb amp read_on minus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate load only
-xmfbp amp read_off minus vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+* The feedback switch is lvt as well. With standard devices its resistance at mid-rail against
+* the pairs' gates put a pole under the read loop's crossing once the output switch was lvt.
+xmfb amp read_on minus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate load only
+xmfbp amp read_off minus vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, lvt pfet minimum length
 * The output switch is lvt on both sides, because at slow_cold both standard devices sit near
 * threshold with out near 0.95 V, and 2 pF then settled 9 to 50 mV short by the end of valid.
 xmout amp read_on out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 pF load settles within the read window

@@ -54,7 +54,7 @@ Findings of the plan review
      - Stage 1 slewed on the amplifier's edge, bending the full-scale peak by 1.3 to 2.5%.
      - medium
      - The amplifier's rise is linear at about 150 ns in both gains, and stage 1 carries the 60 uA charge rate.
-     - ``linearity`` at every corner (runs in CI). The 1% against 100% peak ratio is printed only by the shaper's own step bench, outside CI: 0.9982 at slow_cold and 1.0020 at fast_hot.
+     - ``linearity`` at every corner (runs in CI). The ``model`` bench runs amplifier and shaper at 1% and 100% of low-gain full scale and holds the difference of their peaks per charge to 0.3% in the row ``peak_ratio`` at every corner (runs in CI).
    * - R9
      - ``valid`` rose with read while ``out`` still slewed from the OTA's rail.
      - medium
@@ -92,7 +92,7 @@ Cases of the second reading
      - A 1 MeV event drives at most about 23 nA into CH, where the rectifier's pole is lower than at the 100 nA design point, so track stability was shown only above the current of the smallest event.
      - medium
      - The diode pole and the loop crossing are designed for the 1 MeV current, and ``pd_loop`` adds a 15 nA point under the same 45 degree limit.
-     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 19.5 to 25.4 degrees there over the corners on the extracted layout, and at least 52 degrees from 100 nA up.
+     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 15.3 to 19.9 degrees there over the corners on the extracted layout, and at least 46.8 degrees from 100 nA up. The best figures, 19.5 to 25.4 degrees, came before the nfet pair's tail was raised to 40 uA for the top of the range (``doc/failures/pd-top-of-range.rst``).
 
 Findings of the review of the landed channel
 --------------------------------------------
@@ -127,7 +127,7 @@ The landed channel was read as a designer would and run at the crossings of the 
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
      - high
      - Not fixed after six recorded attempts (``doc/failures/pd-loop-margin-fourth.rst``, ``-fifth.rst`` and ``-sixth.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. What is left is a zero in the forward path.
-     - ``pd_loop`` on the extracted layout: 24.4, 25.4 and 19.5 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``).
+     - ``pd_loop`` on the extracted layout: 19.9, 19.7 and 15.3 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``). The best figures were 24.4, 25.4 and 19.5 degrees, before the tail of the nfet pair went to 40 uA.
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
      - high
@@ -147,7 +147,7 @@ The landed channel was read as a designer would and run at the crossings of the 
      - ``pd_error`` chose its baseline, peaking time and full scale from the supply, which is wrong at a crossing.
      - low
      - The peaking time and full scale come from the corner's resistor and MIM parameters, so the bench is right at a crossing. The baseline first came from the bench's vref, but the shaper's baseline no longer follows vref since D1 (0.38 to 0.40 V everywhere), so the bench takes it as 0.39 V. A top case peaks at 110% of the corner's full scale.
-     - ``pd_error`` at the crossings, once without mismatch (``doc/crossings.md``). With 16 samples at ``ss_low`` the top case reads 3.64 mV, which is listed in ``signoff/pending``.
+     - ``pd_error`` at the crossings, once without mismatch (``doc/crossings.md``). With 16 samples at ``ss_low`` the top case read 3.64 mV. A fourth unit in the nfet pair's tail brought it to 2.36 mV (``signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16``, extracted).
    * - D9
      - The amplifier's bias filters take milliseconds after power-up, and nothing showed the channel working after a supply ramp.
      - medium

@@ -7,4 +7,12 @@ At `ss_low` this case is held 3.64 mV low in the worst of 16 mismatch samples, a
 
 In the worst sample, the lag at the end of track is -3.0 mV and the step as read starts is -0.6 mV. The lag at a peak grows with the square of the ratio of the loop's tracking time constant to the peaking time, and at `ss_low` the slow devices meet the shortest peaking time (low passives). With a top case held at 1.39 V at every corner, slow_cold, whose devices at 1.7 V and -20 C are those of `ss_low`, also fails at 3.60 mV.
 
-The earlier suspect was headroom in the output stage. At 1.45 V on a 1.7 V supply the pfet input pair is near cut-off, and in read the output cascode xmcp2 has little room because the fold sources sit about 0.25 V below vdd. The operating points have still not been traced device by device. The fix is either more headroom in the output stage or a shorter tracking time constant near the peak, and neither is made yet.
+At 1.4 V on a 1.7 V supply the pfet input pair is cut off, and in read the output cascode xmcp2 has 69 mV across it, because the fold sources sit about 0.23 V below vdd (schematic, `ss_low`, no mismatch). After the peak, hold also falls about 2.4 mV during track while the input falls, because the hold-side nfet of the pair takes the whole tail current and pulls its source down through its gate capacitance. Part of that returns as read starts.
+
+Three changes were tried on the schematic with 16 samples at `ss_low` (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16 --schematic`), against 5.05 mV for the design as it stood:
+
+- A wider cascode bias diode (xmb4 from 1 to 3 um), which gives the output cascode more room in read, read 7.27 mV, because the fold sources then lose theirs.
+- Narrower input pairs (28 instead of 40 um), for less gate charge against hold, read 5.31 mV.
+- A fourth unit in the nfet pair's tail (40 instead of 30 uA), which raises the pair's transconductance where it works alone, read 1.79 mV.
+
+The fourth tail unit is kept. With it and the lvt switches of `doc/failures/pd-output-switch-midrail.rst`, the extracted layout reads 2.36 mV at `ss_low` over 16 samples, and 1.32, 1.22 and 1.75 mV at typical, slow_cold and fast_hot (`signoff sim signoff/peak_detector.toml pd_error --corner typical,slow_cold,fast_hot --samples 16`). Its price is the track loop's margin at 15 nA, which falls from 24.4, 25.4 and 19.5 degrees to 19.9, 19.7 and 15.3 degrees (`signoff sim signoff/epihold.toml pd_loop`), because the loop crosses higher. That row was already open, and 100 nA keeps at least 46.8 degrees.

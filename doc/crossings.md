@@ -15,24 +15,6 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
 | startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39114, out_small=0.39895, out_large=1.1257, out_top=1.1995, hold_none=0.39107, hold_small=0.3989, hold_large=1.1244, hold_top=1.1983, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-9.2149e-05, bias=7.3048e-06, error_none_mv=1.1375, error_small_mv=0.9499, error_large_mv=0.297, error_top_mv=0.166, error_mv=1.1375, lag_none_mv=1.0708, lag_small_mv=0.9037, lag_large_mv=-1.001, lag_top_mv=-1.084, read_step_none_mv=0.0667, read_step_small_mv=0.0462, read_step_large_mv=1.298, read_step_top_mv=1.25, lag_mv=-1.084 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39117, out_small=0.39884, out_large=1.1259, out_top=1.1997, hold_none=0.39101, hold_small=0.39873, hold_large=1.1242, hold_top=1.1981, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011297, bias=8.9681e-06, error_none_mv=1.1658, error_small_mv=0.8425, error_large_mv=0.471, error_top_mv=0.337, error_mv=1.1658, lag_none_mv=1.0132, lag_small_mv=0.7285, lag_large_mv=-1.202, lag_top_mv=-1.211, read_step_none_mv=0.1526, read_step_small_mv=0.114, read_step_large_mv=1.673, read_step_top_mv=1.548, lag_mv=-1. | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
-| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39148, out_small=0.39899, out_large=1.3111, out_top=1.4014, hold_none=0.39126, hold_small=0.39878, hold_large=1.309, hold_top=1.401, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015526, bias=1.2319e-05, error_none_mv=1.4833, error_small_mv=0.9923, error_large_mv=-0.252, error_top_mv=-2.055, error_mv=2.055, lag_none_mv=1.2648, lag_small_mv=0.7798, lag_large_mv=-2.364, lag_top_mv=-2.442, read_step_none_mv=0.2185, read_step_small_mv=0.2125, read_step_large_mv=2.112, read_step_top_mv=0.387, lag_mv=-2.442 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39123, out_small=0.39898, out_large=1.3115, out_top=1.4034, hold_none=0.39121, hold_small=0.39895, hold_large=1.3094, hold_top=1.4014, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012715, bias=1.0052e-05, error_none_mv=1.2254, error_small_mv=0.9829, error_large_mv=0.143, error_top_mv=-0.036, error_mv=1.2254, lag_none_mv=1.2085, lag_small_mv=0.9549, lag_large_mv=-1.966, lag_top_mv=-2.067, read_step_none_mv=0.0169, read_step_small_mv=0.028, read_step_large_mv=2.109, read_step_top_mv=2.031, lag_mv=-2 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
-| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39115, out_small=0.39893, out_large=1.3111, out_top=1.4022, hold_none=0.39107, hold_small=0.39884, hold_large=1.3093, hold_top=1.4008, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012024, bias=9.7412e-06, error_none_mv=1.1531, error_small_mv=0.9305, error_large_mv=-0.228, error_top_mv=-1.229, error_mv=1.229, lag_none_mv=1.0729, lag_small_mv=0.8416, lag_large_mv=-2.08, lag_top_mv=-2.694, read_step_none_mv=0.0802, read_step_small_mv=0.0889, read_step_large_mv=1.852, read_step_top_mv=1.465, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39114, out_small=0.39886, out_large=1.2102, out_top=1.2919, hold_none=0.39104, hold_small=0.39877, hold_large=1.2084, hold_top=1.2903, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00011615, bias=9.2996e-06, error_none_mv=1.1401, error_small_mv=0.8622, error_large_mv=0.207, error_top_mv=-0.09, error_mv=1.1401, lag_none_mv=1.0402, lag_small_mv=0.7748, lag_large_mv=-1.569, lag_top_mv=-1.701, read_step_none_mv=0.0999, read_step_small_mv=0.0874, read_step_large_mv=1.776, read_step_top_mv=1.611, lag_mv=-1.701, r | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
-| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39118, out_small=0.3989, out_large=1.2103, out_top=1.2922, hold_none=0.39113, hold_small=0.39886, hold_large=1.2084, hold_top=1.2903, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00012196, bias=9.5559e-06, error_none_mv=1.181, error_small_mv=0.902, error_large_mv=0.297, error_top_mv=0.192, error_mv=1.181, lag_none_mv=1.1311, lag_small_mv=0.8647, lag_large_mv=-1.605, lag_top_mv=-1.676, read_step_none_mv=0.0499, read_step_small_mv=0.0373, read_step_large_mv=1.902, read_step_top_mv=1.868, lag_mv=-1.676, read_ | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
-| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39118, out_small=0.39899, out_large=1.3107, out_top=1.4019, hold_none=0.39108, hold_small=0.39888, hold_large=1.3087, hold_top=1.4005, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012128, bias=9.8798e-06, error_none_mv=1.1812, error_small_mv=0.9868, error_large_mv=-0.603, error_top_mv=-1.547, error_mv=1.547, lag_none_mv=1.0759, lag_small_mv=0.8816, lag_large_mv=-2.598, lag_top_mv=-2.952, read_step_none_mv=0.1053, read_step_small_mv=0.1052, read_step_large_mv=1.995, read_step_top_mv=1.405, lag_mv=-2.952, read_st | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
-| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39107, out_small=0.39875, out_large=1.1256, out_top=1.1994, hold_none=0.391, hold_small=0.3987, hold_large=1.1239, hold_top=1.1978, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011209, bias=8.8465e-06, error_none_mv=1.073, error_small_mv=0.7477, error_large_mv=0.201, error_top_mv=0.096, error_mv=1.073, lag_none_mv=1.0034, lag_small_mv=0.6991, lag_large_mv=-1.532, lag_top_mv=-1.588, read_step_none_mv=0.0696, read_step_small_mv=0.0486, read_step_large_mv=1.733, read_step_top_mv=1.684, lag_mv=-1.588, read_step_m | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
-| pd_loop | slow_cold at 1.9 V | missed | stability_peak_detector missed: 27.0446 deg (at least 45) at slow_cold vdd=1.9; 5 values from 27.045 to 86.608, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_loop | slow_cold at 70 C | missed | stability_peak_detector missed: 27.2468 deg (at least 45) at slow_cold temp=70.0; 5 values from 27.247 to 84.332, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
-| pd_loop | fast_hot at 1.7 V | missed | stability_peak_detector missed: 19.8495 deg (at least 45) at fast_hot vdd=1.7; 5 values from 19.849 to 82.349, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_loop | fast_hot at -20 C | missed | stability_peak_detector missed: 21.2331 deg (at least 45) at fast_hot temp=-20.0; 5 values from 21.233 to 83.955, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
-| pd_loop | fast_hot at 1.7 V and -20 C | missed | stability_peak_detector missed: 21.291 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 21.291 to 83.507, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_loop | typical at 1.7 V | missed | stability_peak_detector missed: 23.3783 deg (at least 45) at typical vdd=1.7; 5 values from 23.378 to 84.072, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
-| pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 24.485 deg (at least 45) at typical vdd=1.9; 5 values from 24.485 to 84.701, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
-| pd_loop | ss_low | missed | stability_peak_detector missed: 11.82 deg (at least 45) at ss_low; 5 values from 11.82 to 88.85, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
-| pd_loop | ff_high | missed | stability_peak_detector missed: 30.1172 deg (at least 45) at ff_high; 5 values from 30.117 to 85.668, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
 | csa_loop | slow_cold at 1.9 V | met | stability_csa met: 76.2741 deg (at least 45) at slow_cold vdd=1.9; 2 values from 76.274 to 78.771 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --samples 0` |
 | csa_loop | slow_cold at 70 C | met | stability_csa met: 75.0226 deg (at least 45) at slow_cold temp=70.0; 2 values from 75.023 to 81.002 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
 | csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.8152 deg (at least 45) at fast_hot vdd=1.7; 2 values from 74.815 to 78.651 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --samples 0` |
@@ -98,3 +80,21 @@ its layout, every other block as its schematic. Do not edit by hand.
 | noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --samples 0` |
 | noise | ss_low | met | noise met: 1242.9 e- (at most 1500) at ss_low; noise_stretch missed: 1242.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
 | noise | ff_high | met | noise met: 1493.04 e- (at most 1500) at ff_high; noise_stretch missed: 1493.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
+| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39112, out_small=0.39894, out_large=1.1259, out_top=1.1997, hold_none=0.39106, hold_small=0.3989, hold_large=1.1257, hold_top=1.1991, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-9.2149e-05, bias=7.3048e-06, error_none_mv=1.1248, error_small_mv=0.942, error_large_mv=0.453, error_top_mv=0.356, error_mv=1.1248, lag_none_mv=1.0621, lag_small_mv=0.9002, lag_large_mv=0.266, lag_top_mv=-0.229, read_step_none_mv=0.0627, read_step_small_mv=0.0418, read_step_large_mv=0.187, read_step_top_mv=0.585, lag_mv=1.0621, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39115, out_small=0.39882, out_large=1.1261, out_top=1.1999, hold_none=0.391, hold_small=0.39872, hold_large=1.1243, hold_top=1.197, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011298, bias=8.9681e-06, error_none_mv=1.1452, error_small_mv=0.819, error_large_mv=0.609, error_top_mv=0.521, error_mv=1.1452, lag_none_mv=0.999, lag_small_mv=0.7177, lag_large_mv=-1.113, lag_top_mv=-2.375, read_step_none_mv=0.1462, read_step_small_mv=0.1013, read_step_large_mv=1.722, read_step_top_mv=2.896, lag_mv=-2.375, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
+| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39144, out_small=0.39894, out_large=1.3114, out_top=1.4019, hold_none=0.39124, hold_small=0.39876, hold_large=1.2955, hold_top=1.3822, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015527, bias=1.2319e-05, error_none_mv=1.4419, error_small_mv=0.943, error_large_mv=0.019, error_top_mv=-1.533, error_mv=1.533, lag_none_mv=1.2434, lag_small_mv=0.76, lag_large_mv=-15.833, lag_top_mv=-21.299, read_step_none_mv=0.1985, read_step_small_mv=0.183, read_step_large_mv=15.852, read_step_top_mv=19.766, lag_mv=-21.2 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39121, out_small=0.39897, out_large=1.3117, out_top=1.4037, hold_none=0.3912, hold_small=0.39895, hold_large=1.3046, hold_top=1.391, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012715, bias=1.0052e-05, error_none_mv=1.2074, error_small_mv=0.9684, error_large_mv=0.396, error_top_mv=0.261, error_mv=1.2074, lag_none_mv=1.1977, lag_small_mv=0.9507, lag_large_mv=-6.774, lag_top_mv=-12.518, read_step_none_mv=0.0097, read_step_small_mv=0.0177, read_step_large_mv=7.17, read_step_top_mv=12.779, lag_mv=-12 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
+| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39114, out_small=0.39892, out_large=1.3116, out_top=1.403, hold_none=0.39106, hold_small=0.39884, hold_large=1.2912, hold_top=1.3776, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012024, bias=9.7412e-06, error_none_mv=1.1374, error_small_mv=0.9178, error_large_mv=0.221, error_top_mv=-0.488, error_mv=1.1374, lag_none_mv=1.0632, lag_small_mv=0.8386, lag_large_mv=-20.165, lag_top_mv=-25.873, read_step_none_mv=0.0742, read_step_small_mv=0.0792, read_step_large_mv=20.386, read_step_top_mv=25.38 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39112, out_small=0.39884, out_large=1.2105, out_top=1.2923, hold_none=0.39103, hold_small=0.39877, hold_large=1.2007, hold_top=1.2784, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00011616, bias=9.2996e-06, error_none_mv=1.1196, error_small_mv=0.8436, error_large_mv=0.465, error_top_mv=0.24, error_mv=1.1196, lag_none_mv=1.0278, lag_small_mv=0.7676, lag_large_mv=-9.285, lag_top_mv=-13.619, read_step_none_mv=0.0918, read_step_small_mv=0.076, read_step_large_mv=9.75, read_step_top_mv=13.859, lag_mv=-13.619, r | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
+| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39116, out_small=0.39888, out_large=1.2105, out_top=1.2924, hold_none=0.39112, hold_small=0.39886, hold_large=1.2096, hold_top=1.2898, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00012196, bias=9.5559e-06, error_none_mv=1.1584, error_small_mv=0.8807, error_large_mv=0.455, error_top_mv=0.378, error_mv=1.1584, lag_none_mv=1.1175, lag_small_mv=0.8556, lag_large_mv=-0.397, lag_top_mv=-2.212, read_step_none_mv=0.0409, read_step_small_mv=0.0251, read_step_large_mv=0.852, read_step_top_mv=2.59, lag_mv=-2.212, re | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
+| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39117, out_small=0.39898, out_large=1.3115, out_top=1.4029, hold_none=0.39107, hold_small=0.39888, hold_large=1.2922, hold_top=1.3784, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012128, bias=9.8798e-06, error_none_mv=1.1681, error_small_mv=0.9783, error_large_mv=0.141, error_top_mv=-0.609, error_mv=1.1681, lag_none_mv=1.0666, lag_small_mv=0.878, lag_large_mv=-19.104, lag_top_mv=-25.091, read_step_none_mv=0.1015, read_step_small_mv=0.1003, read_step_large_mv=19.245, read_step_top_mv=24.482, lag_mv=-25.091, rea | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
+| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39104, out_small=0.3987, out_large=1.1258, out_top=1.1996, hold_none=0.39098, hold_small=0.39867, hold_large=1.1237, hold_top=1.1961, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011211, bias=8.8465e-06, error_none_mv=1.035, error_small_mv=0.6993, error_large_mv=0.362, error_top_mv=0.292, error_mv=1.035, lag_none_mv=0.9815, lag_small_mv=0.6725, lag_large_mv=-1.715, lag_top_mv=-3.296, read_step_none_mv=0.0535, read_step_small_mv=0.0268, read_step_large_mv=2.077, read_step_top_mv=3.588, lag_mv=-3.296, read_step | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
+| pd_loop | slow_cold at 1.9 V | missed | stability_peak_detector missed: 22.3146 deg (at least 45) at slow_cold vdd=1.9; 5 values from 22.315 to 84.575, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_loop | slow_cold at 70 C | missed | stability_peak_detector missed: 22.7151 deg (at least 45) at slow_cold temp=70.0; 5 values from 22.715 to 81.802, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
+| pd_loop | fast_hot at 1.7 V | missed | stability_peak_detector missed: 15.5091 deg (at least 45) at fast_hot vdd=1.7; 5 values from 15.509 to 79.725, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_loop | fast_hot at -20 C | missed | stability_peak_detector missed: 16.7701 deg (at least 45) at fast_hot temp=-20.0; 5 values from 16.77 to 81.63, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
+| pd_loop | fast_hot at 1.7 V and -20 C | missed | stability_peak_detector missed: 16.6158 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 16.616 to 80.719, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_loop | typical at 1.7 V | missed | stability_peak_detector missed: 18.7954 deg (at least 45) at typical vdd=1.7; 5 values from 18.795 to 81.442, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
+| pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 20.0535 deg (at least 45) at typical vdd=1.9; 5 values from 20.053 to 82.581, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
+| pd_loop | ss_low | missed | stability_peak_detector missed: 6.5125 deg (at least 45) at ss_low; 5 values from 6.5125 to 75.051, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
+| pd_loop | ff_high | missed | stability_peak_detector missed: 25.3959 deg (at least 45) at ff_high; 5 values from 25.396 to 83.637, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
