@@ -49,11 +49,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the models configuration ends with a few long
+# benches and its faults, which leave most cores idle.
 signoff: rtl layout
-	@set -e; for config in $(RUNS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(RUNS); do \
+	    echo "== signoff run $$config started, log in build/logs/$$(basename $$config .toml).log"; \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUNS); do \
+	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

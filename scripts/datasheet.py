@@ -147,7 +147,7 @@ def summarize(values, spec, corners):
     for row in values:
         by_corner.setdefault(corner_of(row["where"], corners), []).append(row["value"])
     every = [value for group in by_corner.values() for value in group]
-    typical = worst(by_corner[corners[0]], spec) if corners[0] in by_corner else None
+    typical = worst(by_corner["typical"], spec) if "typical" in by_corner else None
     return {
         "least": min(every),
         "typical": typical,
@@ -178,6 +178,10 @@ def source_of(cell_lists):
     if not drawn_only:
         return "extracted layout"
     return f"extracted {', '.join(extracted)}, schematic {', '.join(drawn_only)}"
+
+
+# The sequencer's benches simulate no cell of the channel
+LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
 
 
 class Run:
@@ -223,12 +227,17 @@ class Config:
 
     def source(self, spec):
         bench = spec["figure"].split(".")[0]
-        if bench == "model":
-            return "model"
+        if bench in LOGIC_SOURCES:
+            return LOGIC_SOURCES[bench]
         found = [path for run in self.runs for path in sorted((run.spec / bench).glob("*/cells.spice"))]
         if not found:
             raise DatasheetError(f"{spec['name']}: no cells.spice under the {bench} run folders")
-        return source_of([cells_of(path) for path in found])
+        netlists = source_of([cells_of(path) for path in found])
+
+        # The model bench's agreement row sets the model against the transistors
+        if spec["figure"] == "model.agreement_pct_fs":
+            return f"model against {netlists}"
+        return netlists
 
     def characteristics(self, pending):
         table = []
@@ -329,7 +338,12 @@ def read_record(path, columns):
 
 
 def record_run(record):
-    return " ".join(record["comments"])
+    """The run named in a record's comment lines."""
+    for comment in record["comments"]:
+        for label in ("Model parameters from:", "Run:"):
+            if comment.startswith(label):
+                return f"`{comment[len(label):].strip()}` and `make records`"
+    raise DatasheetError("a record names no run")
 
 
 def sequencer_trace(work):
@@ -410,6 +424,10 @@ def draw_pulses(pulses, path, runs, source):
         axes[0][column].set_ylabel("shaper_out (V)")
         axes[1][column].set_ylabel("csa_out (V)")
         axes[1][column].set_xlabel("time (us)")
+
+        # Show the pulse itself, since the amplifier's 20 us recovery is flat at this scale
+        axes[0][column].set_xlim(1, 9)
+        axes[1][column].set_xlim(1, 9)
     axes[0][0].legend(fontsize=7)
     finish(figure, path, f"{source.capitalize()}, {runs}")
 
