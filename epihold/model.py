@@ -8,6 +8,8 @@ from scipy import optimize, signal
 
 from epihold.measure import ELECTRON, FULL_SCALE_V, MeasureError
 
+# Numbers that no simulation gives: the charge of 1 MeV in silicon (3.6 eV a pair), the full
+# scales and detector of the specification, and the noise bench's integration band
 CHARGE_PER_MEV = 44.5e-15
 FULL_SCALE_MEV = {"low": 100.0, "high": 25.0}
 DETECTOR_PF = 75.0

@@ -132,7 +132,7 @@ The finite loop gain of the amplifier leaves (Cdet + Cf) / (A0 Cf) of the charge
 
 The same bench holds two rows of the project's own. `held_peak_levels` takes the held peak less the shaper's peak at the eight levels, with no mismatch, which found a band near 0.95 V at slow_cold where the output switch settled 9 mV short (`doc/failures/pd-output-switch-midrail.rst`). `peak_ratio` compares the shaper's peak per charge at 1% and 100% of low-gain full scale.
 
-`make records` runs the bench at the three corners and writes the model's long records into `doc/records/`: the transfer in both gains from 1 to 120% of full scale with its residuals, and ENC in high gain against detector capacitance (0 to 150 pF) and against peaking time. `make sweep` runs the whole channel on transistors at twenty energies from 1 to 110 MeV at the three corners and writes `doc/records/transfer_sweep.csv`, failed runs included. A missing Cf unit (`tests/faults/csa_cf_unit_missing.patch`) moves the model's Cf and gain and is caught by the typical function row.
+`make records` runs the bench at the three corners and writes the model's long records into `doc/records/`: the transfer in both gains from 1 to 120% of full scale with its residuals, and ENC in high gain against detector capacitance (0 to 150 pF) and against peaking time. `make sweep` runs the whole channel on transistors at twenty energies from 1 to 110 MeV at the three corners and writes `doc/records/transfer_sweep.csv`, failed runs included. In the recorded sweep all 60 runs finished. Its INL over the 19 energies up to 100 MeV is 0.045, 0.080 and 0.236% of full scale at typical, slow_cold and fast_hot, and the recorded model lies within 0.09, 0.09 and 0.22% of full scale of every point. A missing Cf unit (`tests/faults/csa_cf_unit_missing.patch`) moves the model's Cf and gain and is caught by the typical function row.
 
 ## Sequencer
 
