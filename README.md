@@ -42,10 +42,10 @@ Every figure below comes from `signoff run signoff/epihold.toml` at the corners 
 | Sequencer hold slack at slow and fast corners with 5% derate (`hold_slack`) | at least 0 ns | 0.160 |  |  | met |
 | Sequencer routing violations (`routing`) | at most 0 count | 0 |  |  | met |
 | Electronics noise at 75 pF on transistors, stretch (`noise_stretch`) | at most 1000 e- | 1367 | 1287 | 1434 | not met, stretch |
+| Last of six full-scale low-gain events against the first, held peak difference in percent of 800 mV (`pulse_train`) | at most 1 % |  | 0.0410 |  | met |
 | Shaper output against vss after a 1 mV step with a 20 ns edge on vdd, vdd_input or vss, high gain, worst pin in electrons at the input (`supply_rejection`) | at most 1500 e- | 4195 | 4735 | 4221 | not met |
 | Charge amplifier bias sinks (pcas and pref), vds less vdsat at the operating point, the smaller (`csa_bias_margin`) | at least 0.15 V | 0.363 | 0.265 | 0.446 | met |
 | Charge amplifier PMOS load, vds less vdsat at the operating point, 100 mV above the 36 mV it once had at slow_cold (`csa_load_margin`) | at least 0.136 V | 0.175 | 0.140 | 0.208 | met |
-| Last of six full-scale low-gain events against the first, held peak difference in percent of 800 mV (`pulse_train`) | at most 1 % |  | 0.0410 |  | met |
 | Smallest margin at 110% of full scale, both gains, of each shaper output to its linear range and of each input pair to triode (`shaper_headroom`) | at least 100 mV | 226 | 238 | 149 | met |
 | Held peak less the shaper's peak at eight low-gain levels from 10 to 120% of full scale, shaper and extracted peak detector, no mismatch (`held_peak_levels`) | at most 3 mV | 0.783 | 0.988 | 1.78 | met |
 | Shaper peak per charge at 100% against 1% of low-gain full scale, amplifier and shaper, magnitude of the difference (`peak_ratio`) | at most 0.3 % | 0.115 | 0.235 | 0.107 | met |

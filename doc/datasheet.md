@@ -97,10 +97,10 @@ Each row gives the least and greatest value over the corners that the row is run
 | Sequencer hold slack at slow and fast corners with 5% derate | 0.160 | 0.160 | 0.160 | ns | at least 0 | routed sequencer, OpenROAD | `signoff run signoff/epihold.toml` | met |
 | Sequencer routing violations | 0 | 0 | 0 | count | at most 0 | routed sequencer, OpenROAD | `signoff run signoff/epihold.toml` | met |
 | Electronics noise at 75 pF on transistors, stretch | 1287 | 1367 | 1434 | e- | at most 1000 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | not met, stretch |
+| Last of six full-scale low-gain events against the first, held peak difference in percent of 800 mV | 0.0410 |  | 0.0410 | % | at most 1 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | met |
 | Shaper output against vss after a 1 mV step with a 20 ns edge on vdd, vdd_input or vss, high gain, worst pin in electrons at the input | 4195 | 4195 | 4735 | e- | at most 1500 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | not met |
 | Charge amplifier bias sinks (pcas and pref), vds less vdsat at the operating point, the smaller | 0.265 | 0.363 | 0.446 | V | at least 0.15 | schematic | `signoff run signoff/epihold.toml` | met |
 | Charge amplifier PMOS load, vds less vdsat at the operating point, 100 mV above the 36 mV it once had at slow_cold | 0.140 | 0.175 | 0.208 | V | at least 0.136 | schematic | `signoff run signoff/epihold.toml` | met |
-| Last of six full-scale low-gain events against the first, held peak difference in percent of 800 mV | 0.0410 |  | 0.0410 | % | at most 1 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | met |
 | Smallest margin at 110% of full scale, both gains, of each shaper output to its linear range and of each input pair to triode | 149 | 226 | 238 | mV | at least 100 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | met |
 | Held peak less the shaper's peak at eight low-gain levels from 10 to 120% of full scale, shaper and extracted peak detector, no mismatch | 0.783 | 0.783 | 1.78 | mV | at most 3 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | met |
 | Shaper peak per charge at 100% against 1% of low-gain full scale, amplifier and shaper, magnitude of the difference | 0.107 | 0.115 | 0.235 | % | at most 0.3 | extracted peak_detector, schematic bias_gen, csa, shaper_ota, shaper_ota3 | `signoff run signoff/epihold.toml` | met |
