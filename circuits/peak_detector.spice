@@ -31,14 +31,19 @@ xmp1 fold_n1 hold tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5
 xmp2 fold_n2 minus tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * folded cascode
-xmsp1a fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ four units, 40 uA above the nfet tail
+* Each fold source carries more than the whole nfet tail, so that the fold never starves as
+* the pair switches after the peak. With 40 uA against a 40 uA tail, fold_p1 fell and stepped
+* hold 27 mV low in track, and read stepped it back.
+xmsp1a fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ five units, 50 uA against the 40 uA nfet tail
 xmsp1b fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp1c fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp1d fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmsp1e fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp2a fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp2b fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp2c fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmsp2d fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmsp2e fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmcp1 mirror cascode_p fold_p1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, output swing to about 1.4 V, shared drains
 xmcp2 amp cascode_p fold_p2 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmcn1 mirror cascode_n fold_n1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ long for output resistance, shared drains for the diode pole

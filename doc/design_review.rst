@@ -92,7 +92,7 @@ Cases of the second reading
      - A 1 MeV event drives at most about 23 nA into CH, where the rectifier's pole is lower than at the 100 nA design point, so track stability was shown only above the current of the smallest event.
      - medium
      - The diode pole and the loop crossing are designed for the 1 MeV current, and ``pd_loop`` adds a 15 nA point under the same 45 degree limit.
-     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 15.3 to 19.9 degrees there over the corners on the extracted layout, and at least 46.8 degrees from 100 nA up. The best figures, 19.5 to 25.4 degrees, came before the nfet pair's tail was raised to 40 uA for the top of the range (``doc/failures/pd-top-of-range.rst``).
+     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 16.2 to 20.4 degrees there over the corners on the extracted layout, and at least 46.8 degrees from 100 nA up. The best figures, 19.5 to 25.4 degrees, came before the nfet pair's tail was raised to 40 uA for the top of the range (``doc/failures/pd-top-of-range.rst``).
 
 Findings of the review of the landed channel
 --------------------------------------------
@@ -122,12 +122,12 @@ The landed channel was read as a designer would and run at the crossings of the 
      - The held-peak error passed because a 6 mV lag at the end of track and a 4 to 8 mV step at the start of read cancelled, both from the input pairs' gate charge on CH.
      - high
      - The four input pairs are 40/0.5 um instead of 40/1 um, which cuts the charge they trade with CH. Without mismatch the full-scale lag and step were -2.2/+2.3 mV at typical, -2.5/+1.7 at slow_cold and -2.8/+3.2 at fast_hot on the schematic (``signoff sim signoff/epihold.toml pd_error --corner C --samples 0``, before the layout), and at most -3.0/+2.1 mV on the extracted cell at the crossings (``doc/crossings.md``). Over mismatch both spread by about 5 mV, which is the OTA's offset that the two phases cancel by design. The drawn layout runs the hold node's tracks between vss and vdd tracks, because a switched line beside hold stepped CH by 18 mV in the first extraction.
-     - ``pd_error`` prints ``lag_mv`` and ``read_step_mv`` beside ``error_mv``, on the extracted layout in both configurations (runs in CI).
+     - ``pd_error`` prints ``lag_mv`` and ``read_step_mv`` beside ``error_mv``, on the extracted layout in both configurations (runs in CI) A fourth unit in the nfet pair's tail once brought the cancellation back at -27/+26 mV at ``ss_low``, seen in those split figures, and a fifth unit in each fold source removed it (``doc/failures/pd-top-of-range.rst``).
    * - D4
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
      - high
      - Not fixed after six recorded attempts (``doc/failures/pd-loop-margin-fourth.rst``, ``-fifth.rst`` and ``-sixth.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. What is left is a zero in the forward path.
-     - ``pd_loop`` on the extracted layout: 19.9, 19.7 and 15.3 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``). The best figures were 24.4, 25.4 and 19.5 degrees, before the tail of the nfet pair went to 40 uA.
+     - ``pd_loop`` on the extracted layout: 20.4, 20.1 and 16.2 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``). The best figures were 24.4, 25.4 and 19.5 degrees, before the tail of the nfet pair went to 40 uA.
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
      - high
@@ -147,7 +147,7 @@ The landed channel was read as a designer would and run at the crossings of the 
      - ``pd_error`` chose its baseline, peaking time and full scale from the supply, which is wrong at a crossing.
      - low
      - The peaking time and full scale come from the corner's resistor and MIM parameters, so the bench is right at a crossing. The baseline first came from the bench's vref, but the shaper's baseline no longer follows vref since D1 (0.38 to 0.40 V everywhere), so the bench takes it as 0.39 V. A top case peaks at 110% of the corner's full scale.
-     - ``pd_error`` at the crossings, once without mismatch (``doc/crossings.md``). With 16 samples at ``ss_low`` the top case read 3.64 mV. A fourth unit in the nfet pair's tail brought it to 2.36 mV (``signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16``, extracted).
+     - ``pd_error`` at the crossings, once without mismatch (``doc/crossings.md``). With 16 samples at ``ss_low`` the top case read 3.64 mV. A fourth unit in the nfet pair's tail, with a fifth in each fold source, brought it to 1.85 mV (``signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16``, extracted).
    * - D9
      - The amplifier's bias filters take milliseconds after power-up, and nothing showed the channel working after a supply ramp.
      - medium

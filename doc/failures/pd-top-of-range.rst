@@ -15,4 +15,6 @@ Three changes were tried on the schematic with 16 samples at `ss_low` (`signoff 
 - Narrower input pairs (28 instead of 40 um), for less gate charge against hold, read 5.31 mV.
 - A fourth unit in the nfet pair's tail (40 instead of 30 uA), which raises the pair's transconductance where it works alone, read 1.79 mV.
 
-The fourth tail unit is kept. With it and the lvt switches of `doc/failures/pd-output-switch-midrail.rst`, the extracted layout reads 2.36 mV at `ss_low` over 16 samples, and 1.32, 1.22 and 1.75 mV at typical, slow_cold and fast_hot (`signoff sim signoff/peak_detector.toml pd_error --corner typical,slow_cold,fast_hot --samples 16`). Its price is the track loop's margin at 15 nA, which falls from 24.4, 25.4 and 19.5 degrees to 19.9, 19.7 and 15.3 degrees (`signoff sim signoff/epihold.toml pd_loop`), because the loop crosses higher. That row was already open, and 100 nA keeps at least 46.8 degrees.
+The fourth tail unit alone met the row, but a reading of the split figures showed why: without mismatch at `ss_low` the lag at the end of track was -27.2 mV and the step as read starts +26.2 mV. With 40 uA in the tail and 40 uA in each fold source, the hold-side fold node starves as the pair switches after the peak, falls, and pulls hold down through the device's gate-drain capacitance. Read steps it back. That is the cancellation that finding D3 of the design review rules out, so each fold source now has a fifth unit (50 uA). The lag and step without mismatch are then -2.9 and +1.8 mV at `ss_low` on the schematic, as before the change.
+
+With the fourth tail unit, the fifth fold units and the lvt switches of `doc/failures/pd-output-switch-midrail.rst`, the extracted layout reads 1.85 mV at `ss_low` over 16 samples (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`), and 1.74, 1.55 and 2.26 mV at typical, slow_cold and fast_hot (`signoff sim signoff/peak_detector.toml pd_error --corner typical,slow_cold,fast_hot --samples 16`), where the empty trigger is now the worst case. The track loop's margin at 15 nA falls from 24.4, 25.4 and 19.5 degrees to 20.4, 20.1 and 16.2 degrees (`signoff sim signoff/epihold.toml pd_loop`), because the loop crosses higher. That row was already open, and 100 nA keeps at least 46.8 degrees. Channel power at typical rises to 2.955 mW (`signoff sim signoff/epihold.toml channel --corner typical`).

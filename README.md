@@ -53,9 +53,9 @@ Every figure below comes from `signoff run signoff/epihold.toml` at the corners 
 
 The held full-scale peaks follow the MIM capacitance, which has no trim. The full-scale gain error is 0.24% at typical, and the peak moves 11.8% low at slow_cold and up to 13.8% high at fast_hot.
 
-The peak detector's track loop has at least 46.8° from 100 nA of rectifier current up to the full-scale edge, and its read loop at least 58°, but only 15 to 20° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
+The peak detector's track loop has at least 46.8° from 100 nA of rectifier current up to the full-scale edge, and its read loop at least 63°, but only 16 to 20° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
 
-At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (6.5° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 2.36 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
+At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (7.3° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 1.85 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
 
 Over 16 mismatch samples the shaper's baseline spreads from 0.356 to 0.422 V at fast_hot and from 0.360 to 0.410 V at slow_cold (`pulse` with `--samples 16`, in `doc/crossings.md`). The peak detector's input range starts at 0.35 V, so the lowest sample keeps 6 mV. The highest full-scale peak, 110% at `ss_low` or fast_hot, is about 1.40 V, which `pd_error`'s top case holds at every corner.
 
@@ -93,7 +93,7 @@ The analog level `channel` has the ports vdd, vss, vdd_input, in, out, gain, tra
 | channel | `circuits/channel.spice` | level above every block |
 | sequencer | `rtl/sequencer.sv`, `flow/` | reset, track and read machine, 48 cycles of track, 40 of read, 8 of reset, placed and routed on sky130_fd_sc_hd |
 
-The whole channel draws 1.62 mA at typical (2.92 mW, the `channel` bench, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
+The whole channel draws 1.64 mA at typical (2.955 mW, `signoff sim signoff/epihold.toml channel --corner typical`, averaged over its transient). The sequencer's logic is not in that figure, because it runs in Icarus through ngspice's d_cosim.
 
 ## Operating conditions
 
@@ -132,7 +132,7 @@ The finite loop gain of the amplifier leaves (Cdet + Cf) / (A0 Cf) of the charge
 
 The same bench holds two rows of the project's own. `held_peak_levels` takes the held peak less the shaper's peak at the eight levels, with no mismatch, which found a band near 0.95 V at slow_cold where the output switch settled 9 mV short (`doc/failures/pd-output-switch-midrail.rst`). `peak_ratio` compares the shaper's peak per charge at 1% and 100% of low-gain full scale.
 
-`make records` runs the bench at the three corners and writes the model's long records into `doc/records/`: the transfer in both gains from 1 to 120% of full scale with its residuals, and ENC in high gain against detector capacitance (0 to 150 pF) and against peaking time. `make sweep` runs the whole channel on transistors at twenty energies from 1 to 110 MeV at the three corners and writes `doc/records/transfer_sweep.csv`, failed runs included. In the recorded sweep all 60 runs finished. Its INL over the 19 energies up to 100 MeV is 0.045, 0.080 and 0.236% of full scale at typical, slow_cold and fast_hot, and the recorded model lies within 0.09, 0.09 and 0.22% of full scale of every point. A missing Cf unit (`tests/faults/csa_cf_unit_missing.patch`) moves the model's Cf and gain and is caught by the typical function row.
+`make records` runs the bench at the three corners and writes the model's long records into `doc/records/`: the transfer in both gains from 1 to 120% of full scale with its residuals, and ENC in high gain against detector capacitance (0 to 150 pF) and against peaking time. `make sweep` runs the whole channel on transistors at twenty energies from 1 to 110 MeV at the three corners and writes `doc/records/transfer_sweep.csv`, failed runs included. In the recorded sweep all 60 runs finished. Its INL over the 19 energies up to 100 MeV is 0.041, 0.077 and 0.231% of full scale at typical, slow_cold and fast_hot, and the recorded model lies within 0.10, 0.09 and 0.22% of full scale of every point. A missing Cf unit (`tests/faults/csa_cf_unit_missing.patch`) moves the model's Cf and gain and is caught by the typical function row.
 
 ## Sequencer
 

@@ -80,21 +80,21 @@ its layout, every other block as its schematic. Do not edit by hand.
 | noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --samples 0` |
 | noise | ss_low | met | noise met: 1242.9 e- (at most 1500) at ss_low; noise_stretch missed: 1242.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
 | noise | ff_high | met | noise met: 1493.04 e- (at most 1500) at ff_high; noise_stretch missed: 1493.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
-| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39112, out_small=0.39894, out_large=1.1259, out_top=1.1997, hold_none=0.39106, hold_small=0.3989, hold_large=1.1257, hold_top=1.1991, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-9.2149e-05, bias=7.3048e-06, error_none_mv=1.1248, error_small_mv=0.942, error_large_mv=0.453, error_top_mv=0.356, error_mv=1.1248, lag_none_mv=1.0621, lag_small_mv=0.9002, lag_large_mv=0.266, lag_top_mv=-0.229, read_step_none_mv=0.0627, read_step_small_mv=0.0418, read_step_large_mv=0.187, read_step_top_mv=0.585, lag_mv=1.0621, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39115, out_small=0.39882, out_large=1.1261, out_top=1.1999, hold_none=0.391, hold_small=0.39872, hold_large=1.1243, hold_top=1.197, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011298, bias=8.9681e-06, error_none_mv=1.1452, error_small_mv=0.819, error_large_mv=0.609, error_top_mv=0.521, error_mv=1.1452, lag_none_mv=0.999, lag_small_mv=0.7177, lag_large_mv=-1.113, lag_top_mv=-2.375, read_step_none_mv=0.1462, read_step_small_mv=0.1013, read_step_large_mv=1.722, read_step_top_mv=2.896, lag_mv=-2.375, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
-| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39144, out_small=0.39894, out_large=1.3114, out_top=1.4019, hold_none=0.39124, hold_small=0.39876, hold_large=1.2955, hold_top=1.3822, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015527, bias=1.2319e-05, error_none_mv=1.4419, error_small_mv=0.943, error_large_mv=0.019, error_top_mv=-1.533, error_mv=1.533, lag_none_mv=1.2434, lag_small_mv=0.76, lag_large_mv=-15.833, lag_top_mv=-21.299, read_step_none_mv=0.1985, read_step_small_mv=0.183, read_step_large_mv=15.852, read_step_top_mv=19.766, lag_mv=-21.2 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39121, out_small=0.39897, out_large=1.3117, out_top=1.4037, hold_none=0.3912, hold_small=0.39895, hold_large=1.3046, hold_top=1.391, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012715, bias=1.0052e-05, error_none_mv=1.2074, error_small_mv=0.9684, error_large_mv=0.396, error_top_mv=0.261, error_mv=1.2074, lag_none_mv=1.1977, lag_small_mv=0.9507, lag_large_mv=-6.774, lag_top_mv=-12.518, read_step_none_mv=0.0097, read_step_small_mv=0.0177, read_step_large_mv=7.17, read_step_top_mv=12.779, lag_mv=-12 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
-| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39114, out_small=0.39892, out_large=1.3116, out_top=1.403, hold_none=0.39106, hold_small=0.39884, hold_large=1.2912, hold_top=1.3776, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012024, bias=9.7412e-06, error_none_mv=1.1374, error_small_mv=0.9178, error_large_mv=0.221, error_top_mv=-0.488, error_mv=1.1374, lag_none_mv=1.0632, lag_small_mv=0.8386, lag_large_mv=-20.165, lag_top_mv=-25.873, read_step_none_mv=0.0742, read_step_small_mv=0.0792, read_step_large_mv=20.386, read_step_top_mv=25.38 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39112, out_small=0.39884, out_large=1.2105, out_top=1.2923, hold_none=0.39103, hold_small=0.39877, hold_large=1.2007, hold_top=1.2784, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00011616, bias=9.2996e-06, error_none_mv=1.1196, error_small_mv=0.8436, error_large_mv=0.465, error_top_mv=0.24, error_mv=1.1196, lag_none_mv=1.0278, lag_small_mv=0.7676, lag_large_mv=-9.285, lag_top_mv=-13.619, read_step_none_mv=0.0918, read_step_small_mv=0.076, read_step_large_mv=9.75, read_step_top_mv=13.859, lag_mv=-13.619, r | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
-| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39116, out_small=0.39888, out_large=1.2105, out_top=1.2924, hold_none=0.39112, hold_small=0.39886, hold_large=1.2096, hold_top=1.2898, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00012196, bias=9.5559e-06, error_none_mv=1.1584, error_small_mv=0.8807, error_large_mv=0.455, error_top_mv=0.378, error_mv=1.1584, lag_none_mv=1.1175, lag_small_mv=0.8556, lag_large_mv=-0.397, lag_top_mv=-2.212, read_step_none_mv=0.0409, read_step_small_mv=0.0251, read_step_large_mv=0.852, read_step_top_mv=2.59, lag_mv=-2.212, re | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
-| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39117, out_small=0.39898, out_large=1.3115, out_top=1.4029, hold_none=0.39107, hold_small=0.39888, hold_large=1.2922, hold_top=1.3784, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00012128, bias=9.8798e-06, error_none_mv=1.1681, error_small_mv=0.9783, error_large_mv=0.141, error_top_mv=-0.609, error_mv=1.1681, lag_none_mv=1.0666, lag_small_mv=0.878, lag_large_mv=-19.104, lag_top_mv=-25.091, read_step_none_mv=0.1015, read_step_small_mv=0.1003, read_step_large_mv=19.245, read_step_top_mv=24.482, lag_mv=-25.091, rea | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
-| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39104, out_small=0.3987, out_large=1.1258, out_top=1.1996, hold_none=0.39098, hold_small=0.39867, hold_large=1.1237, hold_top=1.1961, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011211, bias=8.8465e-06, error_none_mv=1.035, error_small_mv=0.6993, error_large_mv=0.362, error_top_mv=0.292, error_mv=1.035, lag_none_mv=0.9815, lag_small_mv=0.6725, lag_large_mv=-1.715, lag_top_mv=-3.296, read_step_none_mv=0.0535, read_step_small_mv=0.0268, read_step_large_mv=2.077, read_step_top_mv=3.588, lag_mv=-3.296, read_step | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
-| pd_loop | slow_cold at 1.9 V | missed | stability_peak_detector missed: 22.3146 deg (at least 45) at slow_cold vdd=1.9; 5 values from 22.315 to 84.575, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_loop | slow_cold at 70 C | missed | stability_peak_detector missed: 22.7151 deg (at least 45) at slow_cold temp=70.0; 5 values from 22.715 to 81.802, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
-| pd_loop | fast_hot at 1.7 V | missed | stability_peak_detector missed: 15.5091 deg (at least 45) at fast_hot vdd=1.7; 5 values from 15.509 to 79.725, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_loop | fast_hot at -20 C | missed | stability_peak_detector missed: 16.7701 deg (at least 45) at fast_hot temp=-20.0; 5 values from 16.77 to 81.63, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
-| pd_loop | fast_hot at 1.7 V and -20 C | missed | stability_peak_detector missed: 16.6158 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 16.616 to 80.719, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_loop | typical at 1.7 V | missed | stability_peak_detector missed: 18.7954 deg (at least 45) at typical vdd=1.7; 5 values from 18.795 to 81.442, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
-| pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 20.0535 deg (at least 45) at typical vdd=1.9; 5 values from 20.053 to 82.581, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
-| pd_loop | ss_low | missed | stability_peak_detector missed: 6.5125 deg (at least 45) at ss_low; 5 values from 6.5125 to 75.051, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
-| pd_loop | ff_high | missed | stability_peak_detector missed: 25.3959 deg (at least 45) at ff_high; 5 values from 25.396 to 83.637, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
+| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39143, out_small=0.39923, out_large=1.1259, out_top=1.1997, hold_none=0.39119, hold_small=0.39904, hold_large=1.1245, hold_top=1.1984, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00010588, bias=7.3048e-06, error_none_mv=1.4261, error_small_mv=1.2325, error_large_mv=0.45, error_top_mv=0.344, error_mv=1.4261, lag_none_mv=1.1879, lag_small_mv=1.0378, lag_large_mv=-0.919, lag_top_mv=-0.969, read_step_none_mv=0.2382, read_step_small_mv=0.1947, read_step_large_mv=1.369, read_step_top_mv=1.313, lag_mv=1.187 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39145, out_small=0.3991, out_large=1.1261, out_top=1.1999, hold_none=0.39114, hold_small=0.39884, hold_large=1.1243, hold_top=1.1982, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013001, bias=8.9681e-06, error_none_mv=1.4488, error_small_mv=1.0954, error_large_mv=0.618, error_top_mv=0.518, error_mv=1.4488, lag_none_mv=1.137, lag_small_mv=0.8415, lag_large_mv=-1.136, lag_top_mv=-1.102, read_step_none_mv=0.3118, read_step_small_mv=0.2539, read_step_large_mv=1.754, read_step_top_mv=1.62, lag_mv=1.137 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
+| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39182, out_small=0.39925, out_large=1.3113, out_top=1.4016, hold_none=0.39143, hold_small=0.39889, hold_large=1.3091, hold_top=1.4012, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00017868, bias=1.2319e-05, error_none_mv=1.8239, error_small_mv=1.2537, error_large_mv=-0.062, error_top_mv=-1.923, error_mv=1.923, lag_none_mv=1.428, lag_small_mv=0.8903, lag_large_mv=-2.223, lag_top_mv=-2.233, read_step_none_mv=0.3959, read_step_small_mv=0.3634, read_step_large_mv=2.161, read_step_top_mv=0.31, lag_mv=-2.233 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39153, out_small=0.39927, out_large=1.3117, out_top=1.4037, hold_none=0.39134, hold_small=0.39909, hold_large=1.3095, hold_top=1.4016, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014613, bias=1.0052e-05, error_none_mv=1.5251, error_small_mv=1.2677, error_large_mv=0.351, error_top_mv=0.217, error_mv=1.5251, lag_none_mv=1.3409, lag_small_mv=1.0921, lag_large_mv=-1.829, lag_top_mv=-1.873, read_step_none_mv=0.1842, read_step_small_mv=0.1756, read_step_large_mv=2.18, read_step_top_mv=2.09, lag_mv=-1.8 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
+| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.3914, out_small=0.39917, out_large=1.3115, out_top=1.4028, hold_none=0.39114, hold_small=0.39892, hold_large=1.3096, hold_top=1.4014, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00013815, bias=9.7412e-06, error_none_mv=1.4021, error_small_mv=1.1671, error_large_mv=0.133, error_top_mv=-0.646, error_mv=1.4021, lag_none_mv=1.1448, lag_small_mv=0.9244, lag_large_mv=-1.769, lag_top_mv=-2.132, read_step_none_mv=0.2573, read_step_small_mv=0.2427, read_step_large_mv=1.902, read_step_top_mv=1.486, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.3914, out_small=0.3991, out_large=1.2104, out_top=1.2922, hold_none=0.39114, hold_small=0.39888, hold_large=1.2086, hold_top=1.2906, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00013358, bias=9.2996e-06, error_none_mv=1.3958, error_small_mv=1.1038, error_large_mv=0.406, error_top_mv=0.195, error_mv=1.3958, lag_none_mv=1.1396, lag_small_mv=0.8772, lag_large_mv=-1.436, lag_top_mv=-1.475, read_step_none_mv=0.2562, read_step_small_mv=0.2266, read_step_large_mv=1.842, read_step_top_mv=1.67, lag_mv=-1.475, read | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
+| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39148, out_small=0.39918, out_large=1.2105, out_top=1.2924, hold_none=0.39128, hold_small=0.39901, hold_large=1.2085, hold_top=1.2904, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014027, bias=9.5559e-06, error_none_mv=1.4773, error_small_mv=1.1802, error_large_mv=0.454, error_top_mv=0.369, error_mv=1.4773, lag_none_mv=1.2756, lag_small_mv=1.007, lag_large_mv=-1.537, lag_top_mv=-1.579, read_step_none_mv=0.2017, read_step_small_mv=0.1732, read_step_large_mv=1.991, read_step_top_mv=1.948, lag_mv=-1.579, re | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
+| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39139, out_small=0.39918, out_large=1.3114, out_top=1.4027, hold_none=0.39111, hold_small=0.39892, hold_large=1.3093, hold_top=1.4013, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00013952, bias=9.8798e-06, error_none_mv=1.3852, error_small_mv=1.1838, error_large_mv=0.042, error_top_mv=-0.776, error_mv=1.3852, lag_none_mv=1.1089, lag_small_mv=0.9204, lag_large_mv=-1.999, lag_top_mv=-2.211, read_step_none_mv=0.2763, read_step_small_mv=0.2634, read_step_large_mv=2.041, read_step_top_mv=1.435, lag_mv=-2.211, read_st | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
+| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39133, out_small=0.39896, out_large=1.1258, out_top=1.1996, hold_none=0.39114, hold_small=0.39882, hold_large=1.124, hold_top=1.1979, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00012886, bias=8.8465e-06, error_none_mv=1.3273, error_small_mv=0.964, error_large_mv=0.36, error_top_mv=0.274, error_mv=1.3273, lag_none_mv=1.142, lag_small_mv=0.8159, lag_large_mv=-1.443, lag_top_mv=-1.47, read_step_none_mv=0.1853, read_step_small_mv=0.1481, read_step_large_mv=1.803, read_step_top_mv=1.744, lag_mv=-1.47, read_step_mv | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
+| pd_loop | slow_cold at 1.9 V | missed | stability_peak_detector missed: 22.6744 deg (at least 45) at slow_cold vdd=1.9; 5 values from 22.674 to 85.075, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_loop | slow_cold at 70 C | missed | stability_peak_detector missed: 23.1252 deg (at least 45) at slow_cold temp=70.0; 5 values from 23.125 to 82.42, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
+| pd_loop | fast_hot at 1.7 V | missed | stability_peak_detector missed: 16.4234 deg (at least 45) at fast_hot vdd=1.7; 5 values from 16.423 to 80.401, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_loop | fast_hot at -20 C | missed | stability_peak_detector missed: 17.3815 deg (at least 45) at fast_hot temp=-20.0; 5 values from 17.381 to 82.242, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
+| pd_loop | fast_hot at 1.7 V and -20 C | missed | stability_peak_detector missed: 17.2721 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 17.272 to 81.445, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_loop | typical at 1.7 V | missed | stability_peak_detector missed: 19.3355 deg (at least 45) at typical vdd=1.7; 5 values from 19.335 to 82.11, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
+| pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 20.5423 deg (at least 45) at typical vdd=1.9; 5 values from 20.542 to 83.132, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
+| pd_loop | ss_low | missed | stability_peak_detector missed: 7.3359 deg (at least 45) at ss_low; 5 values from 7.3359 to 76.081, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
+| pd_loop | ff_high | missed | stability_peak_detector missed: 25.9805 deg (at least 45) at ff_high; 5 values from 25.98 to 84.172, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
