@@ -42,8 +42,10 @@ module sequencer (
     assign rst_n = reset_sync[1];
 
     // Synchronise trigger and find its rising edge
+    // The flops are set in reset because a trigger already high at the release must read as a level.
+    // Only a rise after the first sample starts an event.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) trigger_sync <= 3'b000;
+        if (!rst_n) trigger_sync <= 3'b111;
         else        trigger_sync <= {trigger_sync[1:0], trigger};
     end
     assign trigger_rise = trigger_sync[1] && !trigger_sync[2];

@@ -353,7 +353,7 @@ def sequencer_trace(work):
             raise DatasheetError(f"{tool} is not installed")
     work.mkdir(parents=True, exist_ok=True)
     program = work / "sequencer_trace.vvp"
-    sources = [ROOT / "scripts" / "sequencer_trace_tb.sv", ROOT / "rtl" / "sequencer.sv"]
+    sources = [ROOT / "benches" / "logic" / "sequencer_trace_tb.sv", ROOT / "rtl" / "sequencer.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -365,7 +365,7 @@ def sequencer_trace(work):
     names = lines[0].split()
     trace = {name: [] for name in names}
     for line in lines[1:]:
-        if line.startswith(("VCD", "scripts/")) or "$finish" in line:
+        if line.startswith(("VCD", "benches/")) or "$finish" in line:
             continue
         fields = line.split()
         if len(fields) != len(names) or not all(re.fullmatch(r"\d+", field) for field in fields):
@@ -538,7 +538,7 @@ def draw_timing(trace, path):
     axis.set_xlabel("clock cycle (50 ns at 20 MHz)")
     for side in ("left", "right", "top"):
         axis.spines[side].set_visible(False)
-    finish(figure, path, "Icarus run of rtl/sequencer.sv with scripts/sequencer_trace_tb.sv, pins after each rising clock edge")
+    finish(figure, path, "Icarus run of rtl/sequencer.sv with benches/logic/sequencer_trace_tb.sv, pins after each rising clock edge")
 
 
 # Documents

@@ -112,3 +112,11 @@ def test_generated_section_is_replaced(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_between(path, "results", ["new"])
+
+
+def test_sequencer_trace_shows_one_event(tmp_path):
+    print("running the sequencer trace testbench under Icarus")
+    trace = datasheet.sequencer_trace(tmp_path)
+    phases = [(name, length) for name, _, length in datasheet.phases_of(trace["state"])]
+    assert phases[1:-1] == [("open", 1), ("track", 48), ("open", 1), ("read", 40), ("open", 1), ("reset", 8)]
+    assert phases[0][0] == phases[-1][0] == "idle"

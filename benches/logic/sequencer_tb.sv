@@ -53,7 +53,7 @@ module sequencer_tb;
 
     bit model_reset = 1'b1;
     int release_edge;
-    bit last_sample;
+    bit last_sample = 1'b1;
     bit [SYNC_STAGES-1:0] rises_in_flight;
     bit running;
     int run_start;
@@ -87,7 +87,7 @@ module sequencer_tb;
     always @(negedge reset_n) begin
         model_reset = 1'b1;
         running = 1'b0;
-        last_sample = 1'b0;
+        last_sample = 1'b1;
         rises_in_flight = '0;
     end
 
@@ -108,8 +108,8 @@ module sequencer_tb;
             release_edge = edge_count;
         end
 
-        // The reset synchroniser holds the trigger flops clear for two edges after release
-        sample = !model_reset && edge_count >= release_edge + 2 && trigger === 1'b1;
+        // The reset synchroniser holds the trigger flops set for two edges after release
+        sample = model_reset || edge_count < release_edge + 2 || trigger === 1'b1;
         rise = sample && !last_sample;
         last_sample = sample;
 
@@ -354,6 +354,43 @@ module sequencer_tb;
         end_case(cycle > 0 ? 2 : 1);
     endtask
 
+    // Pulse reset_n with trigger high at the first sample after the release, which must start nothing,
+    // then drop trigger and raise it again for exactly one run. Times are from an edge two cycles ahead.
+    task automatic level_at_release(real trigger_at, real release_at, int hold_cycles, real rise_offset);
+        int anchor, runs_before, dut_before;
+        anchor = edge_count + 2;
+        runs_before = model_runs;
+        dut_before = dut_runs;
+
+        wait_until(edge_time(anchor) + 7.0);
+        reset_n = 1'b0;
+        if (trigger_at < release_at) begin
+            wait_until(edge_time(anchor) + trigger_at);
+            trigger = 1'b1;
+            wait_until(edge_time(anchor) + release_at);
+            reset_n = 1'b1;
+        end else begin
+            wait_until(edge_time(anchor) + release_at);
+            reset_n = 1'b1;
+            wait_until(edge_time(anchor) + trigger_at);
+            trigger = 1'b1;
+        end
+        wait_until(edge_time(anchor + 3 + hold_cycles) + 20.0);
+        if (model_runs != runs_before || dut_runs != dut_before)
+            fail($sformatf("trigger high from %0.2f ns with the release at %0.2f ns started a run",
+                           trigger_at, release_at));
+
+        trigger = 1'b0;
+        repeat (3) @(negedge clk);
+        pulse(edge_time(edge_count + 2) + rise_offset, 80.0);
+        wait_run(runs_before);
+        wait_idle();
+        check_latency();
+        if (model_runs - runs_before != 1 || dut_runs - dut_before != 1)
+            fail($sformatf("rise after a held trigger gave %0d runs, model %0d", dut_runs - dut_before,
+                           model_runs - runs_before));
+    endtask
+
     // Run the cases
 
     initial begin
@@ -432,7 +469,7 @@ module sequencer_tb;
         reset_in_phase("reset", 95, 9.9, 3, 40.09);
         reset_in_phase("track, for less than a cycle", 31, 5.0, 0, 15.0);
 
-        // The synchroniser is cleared in reset, so a trigger high across the release reads as a rise
+        // A trigger high across the reset release reads as a level
         begin_case("trigger high across the reset release");
         wait_until(edge_time(edge_count + 2) + 12.0);
         reset_n = 1'b0;
@@ -443,7 +480,20 @@ module sequencer_tb;
         reset_n = 1'b1;
         wait_until(edge_time(edge_count + 4) + 5.0);
         trigger = 1'b0;
-        end_case(1);
+        end_case(0);
+
+        // Trigger rises one cycle after reset_n falls and is held across the release
+        begin_case("trigger held high through the reset release, then raised again");
+        offsets = '{0.01, 4.0, 12.5, 24.99, 25.01, 31.0, 44.4, 49.99};
+        foreach (offsets[i])
+            level_at_release(PERIOD + 3.0 + 5.3 * i, 3 * PERIOD + offsets[i], 12 + 9 * i, 1.0 + 6.1 * i);
+        end_case(offsets.size());
+
+        // The first trigger sample after the release is taken on its third rising clock edge
+        begin_case("trigger raised between the reset release and its first sample");
+        offsets = '{3.0, 41.0, 62.5, 88.0, 99.9};
+        foreach (offsets[i]) level_at_release(4 * PERIOD + offsets[i], 3 * PERIOD + 10.0, 10, 17.0);
+        end_case(offsets.size());
 
         begin_case("random trigger stream");
         for (int i = 0; i < RANDOM_PULSES; i++) begin

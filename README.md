@@ -136,9 +136,11 @@ The same bench holds two rows of the project's own. `held_peak_levels` takes the
 
 ## Sequencer
 
-`benches/logic/sequencer_tb.sv` checks `rtl/sequencer.sv` against a cycle model of its phases on every clock edge: isolated triggers, triggers in every phase, 60 ns triggers at ten offsets against the clock, back-to-back triggers, `reset_n` in every phase and a random stream from a fixed seed. `benches/logic/sequencer_reset_tb.sv` counts unknown outputs after `reset_n` is released at several offsets. `scripts/logic.py` runs both as the `logic` bench, and a `valid` that rises a cycle early (`tests/faults/sequencer_valid_early.patch`) is caught.
+`benches/logic/sequencer_tb.sv` checks `rtl/sequencer.sv` against a cycle model of its phases on every clock edge: isolated triggers, triggers in every phase, 60 ns triggers at ten offsets against the clock, back-to-back triggers, `reset_n` in every phase, a trigger held high through the release of `reset_n` at eight offsets against the clock and a random stream from a fixed seed. `benches/logic/sequencer_reset_tb.sv` counts unknown outputs after `reset_n` is released at several offsets. `scripts/logic.py` runs both as the `logic` bench, and a `valid` that rises a cycle early (`tests/faults/sequencer_valid_early.patch`) is caught.
 
-`scripts/flow.py` takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/config.mk`, `flow/constraint.sdc`) at 20 MHz. Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, and the routed block is timed at each corner alone with its extracted parasitics and a 5% early and late derate. The bench prints the worse setup and hold slack and the router's violations. A trigger that is already high when `reset_n` is released starts an event, because the synchroniser is cleared in reset.
+`scripts/flow.py` takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/config.mk`, `flow/constraint.sdc`) at 20 MHz. Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, and the routed block is timed at each corner alone with its extracted parasitics and a 5% early and late derate. The bench prints the worse setup and hold slack and the router's violations.
+
+An event needs a rise of `trigger` after reset. The trigger synchroniser and its edge flop are set in reset, and they take their first sample of `trigger` on the third rising clock edge after `reset_n` is released. A trigger that is already high at that sample is taken as a level and starts no event, and the event starts on its next rise.
 
 ## Using it
 

@@ -52,7 +52,7 @@ The characteristics are given at three corners:
 
 ## Timing
 
-The channel waits in idle with the peak detector in reset, where its hold capacitor follows the shaper's baseline. You raise `trigger` with the charge, and the sequencer synchronizes it with two flip-flops, so track begins on the fifth rising clock edge after `trigger` rises. Every phase is separated from the next by one open cycle, in which all the peak detector's switches are off.
+The channel waits in idle with the peak detector in reset, where its hold capacitor follows the shaper's baseline. You raise `trigger` with the charge, and the sequencer synchronizes it with two flip-flops, so track begins on the fifth rising clock edge after `trigger` rises. A trigger that is already high when `reset_n` is released starts no event, and the sequencer waits for its next rise. Every phase is separated from the next by one open cycle, in which all the peak detector's switches are off.
 
 | Phase | Cycles | Time at 20 MHz | Peak detector |
 |---|---|---|---|
@@ -68,7 +68,7 @@ You sample `out` while `valid` is high, which leaves 32 cycles (1.6 us) after `o
 
 ![Phases of one event](datasheet/timing.png)
 
-*Phases of one event, drawn by `make datasheet` from an Icarus run of `rtl/sequencer.sv` with `scripts/sequencer_trace_tb.sv`.*
+*Phases of one event, drawn by `make datasheet` from an Icarus run of `rtl/sequencer.sv` with `benches/logic/sequencer_trace_tb.sv`.*
 
 ## Characteristics
 
