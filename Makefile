@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png sim logic flow records sweep datasheet test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim bench logic flow records sweep datasheet test pytest signoff crossings powerup clean
 
 all: rtl layout
 
@@ -32,8 +32,21 @@ doc/peak_detector_layout.png: build/layout/peak_detector.gds scripts/layout_png.
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # Run the whole channel at typical and print the held peaks
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/epihold.toml channel --corner typical
+
+# Run one bench at one corner while working
+CONFIG ?= signoff/epihold.toml
+CORNER ?= typical
+
+ifneq ($(filter bench,$(MAKECMDGOALS)),)
+ifeq ($(BENCH),)
+$(error name the bench, for example make bench BENCH=pulse CORNER=slow_cold (CORNER defaults to typical, CONFIG to signoff/epihold.toml))
+endif
+endif
+
+bench: rtl layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the sequencer's testbench and reset test under Icarus
 logic:
@@ -71,8 +84,7 @@ crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
 # Ramp bias and charge amplifier up once at each corner, outside CI
-.PHONY: powerup
-powerup:
+powerup: rtl layout
 	@for corner in typical slow_cold fast_hot; do \
 	    signoff sim powerup/powerup.toml powerup --corner $$corner; \
 	done
@@ -88,5 +100,10 @@ sweep: rtl layout
 	$(PYTHON) scripts/sweep.py --collect build/sweep/spec/sweep
 
 # Draw the datasheet's figures and tables from a full signoff run in build/signoff
+# Stop at once when a configuration's run is missing, because make signoff takes long and is
+# left to the user to start.
 datasheet:
+	@for values in $(RUNS:signoff/%.toml=build/signoff/%/spec/values.csv); do \
+	    test -f $$values || { echo "make datasheet: $$values is missing; run make signoff first, which runs every configuration in signoff/"; exit 1; }; \
+	done
 	$(PYTHON) scripts/datasheet.py

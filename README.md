@@ -142,7 +142,7 @@ The same bench holds two rows of the project's own. `held_peak_levels` takes the
 
 ## Using it
 
-You need the `signoff` command, the project's tested sign-off tool, as well as ngspice (with d_cosim and Icarus), Icarus Verilog, Magic, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet.
+You need the `signoff` command, the project's tested sign-off tool, as well as ngspice (with d_cosim and Icarus), Icarus Verilog, Magic, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the sky130A kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. Every target that simulates builds the sequencer and the peak detector's layout first, because `signoff/epihold.toml` simulates the detector from `build/layout/peak_detector.gds`. Run `make rtl layout` once before you run a `signoff sim` command of your own, such as those quoted with the figures below. The present run ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet.
 
 | Command | What it does |
 |---|---|
@@ -153,11 +153,12 @@ You need the `signoff` command, the project's tested sign-off tool, as well as n
 | `make flow` | places and routes the sequencer and prints its slacks and routing violations |
 | `make records` | runs the model bench at the three corners and writes the model's records in `doc/records/` |
 | `make sweep` | runs the whole channel at twenty energies at the three corners, outside CI, into `doc/records/transfer_sweep.csv` |
-| `make datasheet` | draws `doc/datasheet.md`'s figures and tables and this file's results from a full `signoff run` and the records |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make signoff` | runs `signoff run` on each configuration in `signoff/` side by side, with a log of each in `build/logs/` |
+| `make datasheet` | draws `doc/datasheet.md`'s figures and tables and this file's results from the records and the output of `make signoff`, which you must run first (without it, the target stops at once and says so) |
+| `make test` | runs the Python tests, then `make signoff` |
 | `make crossings` | runs each block's shortest benches at the crossings of supply, temperature and passives, outside CI, and writes `doc/crossings.md` |
 | `make powerup` | ramps bias and amplifier up once at each corner, outside CI, and prints the time to full function |
-| `signoff sim signoff/epihold.toml BENCH --corner typical` | runs one bench at one corner while you work |
+| `make bench BENCH=pulse CORNER=slow_cold` | runs one bench at one corner while you work, with `CORNER` typical and `CONFIG` `signoff/epihold.toml` unless you name them |
 | `.ci/run` | installs the pinned Python packages and runs `make test`, as CI does |
 
 The benches are plain ngspice decks under `benches/`. `scripts/` holds the figures that the decks hand to Python (peaking time and return, ENC and its contributions by instance, the start-up settling time, and the five-energy transfer with its INL), built on `epihold/measure.py`. Every error, residual and return figure is a magnitude, and a worst-of figure is the largest magnitude.
