@@ -4,7 +4,7 @@
 .include ../circuits/channel.spice
 
 vdd vdd 0 {vdd}
-vdd_input vdd_input 0 {vdd}
+vdd_input vdd_input 0 {vdd_input}
 xdut vdd 0 vdd_input det out gain track read reset channel
 cout out 0 2p
 

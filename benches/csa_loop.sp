@@ -4,7 +4,7 @@ Charge amplifier loop gain, both gains
 
 * Supply and bias
 vsupply vdd 0 {vdd}
-vsupply_input vdd_input 0 {vdd}
+vsupply_input vdd_input 0 {vdd_input}
 xbias vdd 0 vref ib ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xload_sh1 ib_sh1 ib_sh1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -3,7 +3,7 @@ Charge amplifier full-scale steps
 * Supply and bias
 * The bias generator has a supply of its own, so supply_ua is the amplifier alone with ib.
 vsupply vdd 0 {vdd}
-vsupply_input vdd_input 0 {vdd}
+vsupply_input vdd_input 0 {vdd_input}
 vbias_supply vdd_bias 0 {vdd}
 xbias vdd_bias 0 vref ib_source ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 vib ib_source ib 0

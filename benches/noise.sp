@@ -3,7 +3,7 @@
 .include ../circuits/shaper.spice
 
 vdd vdd 0 {vdd}
-vdd_input vdd_input 0 {vdd}
+vdd_input vdd_input 0 {vdd_input}
 xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xcsa vdd 0 vdd_input det csa_out gain ib_csa csa
 xshaper vdd 0 vdd_input csa_out shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper

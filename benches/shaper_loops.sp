@@ -195,6 +195,7 @@ cw_out out vss 30f $ wire estimate
 
 * supplies, bias and reference
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd_input}
 iib1 vdd ib1 10u
 iib2 vdd ib2 10u
 iib3 vdd ib3 10u
@@ -204,12 +205,12 @@ vrefsource refsource 0 0.46
 rref refsource vref 100
 
 * amplifier output held at its idle level
-xidle idle idle vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xidle idle idle vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 iidle idle 0 1u
 vin in idle 0
 
 * shaper and peak detector input
-xshaper vdd 0 vdd in out vref ib1 ib2 ib3 shaper_probed
+xshaper vdd 0 vdd_input in out vref ib1 ib2 ib3 shaper_probed
 cdetector out 0 0.5p
 rdetector out hold 1k
 chold hold 0 2p

@@ -6,6 +6,7 @@ Shaper step response
 
 * supplies, bias and reference
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd_input}
 vshaper vddshaper 0 {vdd}
 iib1 vdd ib1 10u
 iib2 vdd ib2 10u
@@ -13,8 +14,8 @@ iib3 vdd ib3 10u
 vrefsource refsource 0 0.5
 rref refsource vref 100
 
-* amplifier idle level, vdd less a PMOS source-gate voltage like the input device
-xidle idle idle vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* amplifier idle level, vdd_input less a PMOS source-gate voltage like the input device
+xidle idle idle vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 iidle idle 0 1u
 
 * amplifier step, a linear 0.30 V edge of 150 ns that decays through a copy of the pole-zero network
@@ -45,7 +46,7 @@ bamp amp 0 v = v(idle) - {scale}*v(tail)
 rsource amp in 100
 
 * shaper and peak detector input
-xshaper vddshaper 0 vdd in out vref ib1 ib2 ib3 shaper
+xshaper vddshaper 0 vdd_input in out vref ib1 ib2 ib3 shaper
 cdetector out 0 0.5p
 rdetector out hold 1k
 chold hold 0 2p

@@ -4,7 +4,7 @@
 
 * supplies, each pin from a source of its own, stepped by 1 mV in turn and then all together
 vdd vdd 0 pwl(0 {vdd} 2u {vdd} 2.02u {vdd+1m} 32u {vdd+1m} 32.02u {vdd+2m})
-vdd_input vdd_input 0 pwl(0 {vdd} 12u {vdd} 12.02u {vdd+1m} 32u {vdd+1m} 32.02u {vdd+2m})
+vdd_input vdd_input 0 pwl(0 {vdd_input} 12u {vdd_input} 12.02u {vdd_input+1m} 32u {vdd_input+1m} 32.02u {vdd_input+2m})
 vss vss 0 pwl(0 0 22u 0 22.02u 1m 32u 1m 32.02u 2m)
 
 xbias vdd vss vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen

@@ -17,14 +17,15 @@ MAIN = "signoff/epihold.toml"
 PASSIVES = "crossings/crossings.toml"
 TABLE = ROOT / "doc" / "crossings.md"
 
+# A supply crossing sets vdd_input with vdd, because --at vdd alone leaves vdd_input at the corner's value
 CROSSINGS = (
-    ("slow_cold at 1.9 V", MAIN, "slow_cold", "vdd=1.9"),
+    ("slow_cold at 1.9 V", MAIN, "slow_cold", "vdd=1.9,vdd_input=1.9"),
     ("slow_cold at 70 C", MAIN, "slow_cold", "temp=70"),
-    ("fast_hot at 1.7 V", MAIN, "fast_hot", "vdd=1.7"),
+    ("fast_hot at 1.7 V", MAIN, "fast_hot", "vdd=1.7,vdd_input=1.7"),
     ("fast_hot at -20 C", MAIN, "fast_hot", "temp=-20"),
-    ("fast_hot at 1.7 V and -20 C", MAIN, "fast_hot", "vdd=1.7,temp=-20"),
-    ("typical at 1.7 V", MAIN, "typical", "vdd=1.7"),
-    ("typical at 1.9 V", MAIN, "typical", "vdd=1.9"),
+    ("fast_hot at 1.7 V and -20 C", MAIN, "fast_hot", "vdd=1.7,vdd_input=1.7,temp=-20"),
+    ("typical at 1.7 V", MAIN, "typical", "vdd=1.7,vdd_input=1.7"),
+    ("typical at 1.9 V", MAIN, "typical", "vdd=1.9,vdd_input=1.9"),
     ("ss_low", PASSIVES, "ss_low", None),
     ("ff_high", PASSIVES, "ff_high", None),
 )

@@ -3,7 +3,7 @@
 .include ../../circuits/shaper.spice
 
 vdd vdd 0 {vdd}
-vdd_input vdd_input 0 {vdd}
+vdd_input vdd_input 0 {vdd_input}
 xbias vdd 0 vref ib_csa ib_sh1 ib_sh2 ib_sh3 ib_pd bias_gen
 xshaper vdd 0 vdd_input amp shaper_out vref ib_sh1 ib_sh2 ib_sh3 shaper
 xpd vdd 0 shaper_out out track read reset ib_pd peak_detector

@@ -165,6 +165,6 @@ The benches are plain ngspice decks under `benches/`. `scripts/` holds the figur
 
 ngspice gives the body of `res_xhigh_po` no thermal noise, because the kit models it as a voltage-dependent resistor. The noise bench adds 4kT/R back for Rf and Rpz. `res_high_po` makes 4kT/R as it should.
 
-The crossings of the specification's ranges are defined in `crossings/crossings.toml` (the corners `ss_low`, ss with low passives at 1.7 V and -20 C, and `ff_high`, ff with high passives at 1.7 V and 70 C), kept out of `signoff/` so that CI does not run them, and the supply and temperature crossings use `signoff sim --at`. The cases that failed there once and were mended are held in CI by `signoff/epihold_passives.toml`.
+The crossings of the specification's ranges are defined in `crossings/crossings.toml` (the corners `ss_low`, ss with low passives at 1.7 V and -20 C, and `ff_high`, ff with high passives at 1.7 V and 70 C), kept out of `signoff/` so that CI does not run them, and the supply and temperature crossings use `signoff sim --at`. The benches drive the `vdd_input` pin from the corner parameter of that name, which equals vdd at every corner, so a supply crossing of both pins names both (`--at vdd=1.7 --at vdd_input=1.7`), and a crossing can also split them. The cases that failed there once and were mended are held in CI by `signoff/epihold_passives.toml`.
 
 The user guide with the characteristics and main curves is `doc/datasheet.md`. Design notes are in `doc/`: `doc/design_review.rst` tracks each finding of the reviews, `doc/crossings.md` the crossing runs, and `doc/failures/` holds one note for each design failure met, with its cause and fix.
