@@ -14,8 +14,15 @@ xload_sh2 ib_sh2 ib_sh2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xload_sh3 ib_sh3 ib_sh3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvref vref 0 1p
 
-* detector with a DC input and static phase controls
-vin in 0 {level}
+* detector with static phase controls
+* The input holds its level for the operating points and, in the transient, rises at the slope
+* that 15 nA brings to 2 pF (7.5 mV/us) and then steps up by 1 mV with a 20 ns edge.
+* The control block repeats t_step and t_end (4 and 6 us) in its measures.
+.param slope=7.5e3 t_ramp=1u t_step=4u t_end=6u
+vin in 0 pwl(0 {level} {t_ramp} {level}
++ {t_step} {level + slope*(t_step - t_ramp)}
++ {t_step + 20n} {level + slope*(t_step + 20n - t_ramp) + 1m}
++ {t_end} {level + slope*(t_end - t_ramp) + 1m})
 vtrack track 0 {vdd}
 vread read 0 0
 vreset reset 0 0
@@ -37,7 +44,25 @@ itrack_b 0 xpd.diode dc 0 ac 0
 
 .control
 option noinit
-save v(vdd) v(xpd.hold) v(xpd.diode) v(xpd.minus) v(xpd.amp)
+save v(vdd) v(in) v(xpd.hold) v(xpd.diode) v(xpd.minus) v(xpd.amp)
+
+* overshoot of hold over the input after the 1 mV step, against its lag on the ramp before it
+* The rectifier cannot discharge hold, so whatever hold gains past the input stays until the
+* ramp catches up. A figure at or below zero means that hold never passed its settled lag.
+echo "pd_loop: transient at the 15 nA slope"
+alter ihold dc = 0
+tran 1n 6u
+let gap = v(xpd.hold) - v(in)
+let lag_before = 1e6
+let gap_after = 1e6
+meas tran lag_before avg gap from=3.5u to=3.99u
+meas tran gap_after max gap from=4.03u to=6u
+if abs(lag_before) lt 1e5 & abs(gap_after) lt 1e5
+  let track_overshoot_mv = 1000*(gap_after - lag_before)
+  echo "track_overshoot_mv = $&track_overshoot_mv"
+else
+  echo "pd_loop: the ramp transient gave no overshoot figure"
+end
 
 * track at each rectifier current, the last being the full-scale edge current (3.4 uA)
 foreach current 15n 100n 1u 3.4u
