@@ -126,7 +126,7 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D4
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
      - high
-     - Not fixed after six recorded attempts (``doc/failures/pd-loop-margin-fourth.rst``, ``-fifth.rst`` and ``-sixth.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. What is left is a zero in the forward path.
+     - Not fixed after seven recorded attempts (``doc/failures/pd-loop-margin-fourth.rst`` to ``-seventh.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. The seventh attempt added that zero, a lead from an inverted copy of the diode current onto CH. It gave 54.3, 49.8 and 48.6 degrees at the three corners, but the copy returns its charge from CH while the OTA turns the rectifier off after a peak, and the held-peak error rose to 2.51 mV at the corners and 3.78 mV at ``ss_low``, so it was not kept.
      - ``pd_loop`` on the extracted layout: 20.4, 20.1 and 16.2 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``). The best figures were 24.4, 25.4 and 19.5 degrees, before the tail of the nfet pair went to 40 uA.
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
@@ -153,3 +153,48 @@ The landed channel was read as a designer would and run at the crossings of the 
      - medium
      - Full function (the amplifier's output within 1 mV of its idle level and the supply currents within 1% of final) comes 3.0 ms after a 10 us supply ramp at typical, 3.7 ms at slow_cold and 2.4 ms at fast_hot. The bench holds the bias generator and the amplifier, not the shaper's load on vref.
      - ``make powerup`` (outside CI), figures in the README.
+
+Findings of the review of the built specification
+-------------------------------------------------
+
+The built channel was cloned afresh and run from its README, and the peak detector's netlist, layout and ``pd_error`` waveforms on the extracted netlist were read, with the noise contributions and the crossing table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - E1
+     - On a fresh clone, ``make sim`` and the README's bench command stopped at once, because the models configuration takes the peak detector's GDS and nothing had drawn it.
+     - high
+     - Every make target that simulates builds the sequencer and the layout first. ``make bench BENCH=... CORNER=...`` runs one bench at one corner, and the README names it instead of the bare ``signoff sim`` command. ``make datasheet`` stops at once with the command to run first when no full run exists.
+     - The README's commands on a fresh clone with an empty HOME (``make sim``, ``make bench``, ``make layout``, ``make layout-png``, ``make logic``, ``make powerup`` and ``make datasheet``, with ``make records`` and ``make crossings`` stopped after their first simulations). ``make sim`` printed held peaks of 801.93 and 800.57 mV.
+   * - E2
+     - The track loop has 20.4, 20.1 and 16.2 degrees at 15 nA on the extracted layout and 7.3 at ``ss_low``. In the transient, hold approaches the input without visible ringing, so the margin is not yet an error, but the row is binding.
+     - high
+     - Not fixed. The forward-path zero was tried as the seventh attempt (``doc/failures/pd-loop-margin-seventh.rst``): it met 45 degrees at the corners and at ``ff_high`` and halved the overshoot, but it took charge from CH after every peak and raised the held-peak error past 3 mV at ``ss_low``. ``pd_loop`` now prints ``track_overshoot_mv``, the overshoot of hold over the input after a 1 mV step on the 15 nA slope.
+     - ``pd_loop`` on the extracted layout (runs in CI), with ``track_overshoot_mv`` of 0.34, 0.29 and 0.41 mV at typical, slow_cold and fast_hot, 0.48 at ``ss_low`` and 0.26 at ``ff_high``. The row stays in ``signoff/pending``.
+   * - E3
+     - A trigger that was already high when ``reset_n`` was released started an event.
+     - medium
+     - The two synchroniser flops and the edge-detect flop are set in reset, so a trigger that is high at the first sample reads as a level. An event needs a later rising edge.
+     - ``logic``: a trigger held high through the release at eight offsets against the clock, and one raised between the release and the first sample at five offsets, must start nothing, and the next rise exactly one event. The bench prints 0 failures on the RTL and 1251 on the earlier RTL, and the early-valid fault is still caught. ``flow`` gives 37.66 ns of setup and 0.08 ns of hold slack with no violations (both run in CI).
+   * - E4
+     - The shaper's noise lines sum to more than the whole front end's, so ENC at 0 pF is about 1150 electrons, and the noise row keeps under 10 electrons of margin at two crossings.
+     - high
+     - Not addressed yet. The noise row is met at the corners, the stretch row stays listed.
+     - ``noise`` at the corners (runs in CI) and at the crossings (``doc/crossings.md``): 1367 electrons at typical, 1491 at slow_cold with 70 C and 1493 at ``ff_high``.
+   * - E5
+     - INL, return, peaking time and headroom have thin margins at the crossings.
+     - medium
+     - No change of the shaper was made. The crossings were run again with both supply pins named at each supply crossing, and they must not shrink in a later change of the shaper.
+     - ``make crossings`` (``doc/crossings.md``): INL 0.51% and return 0.66% at fast_hot with 1.7 V, peaking time 0.911 us and headroom 105.7 mV at ``ss_low``, as before. ``signoff/epihold_passives.toml`` holds INL, peaking time and headroom at ``ss_low`` and ``ff_high`` (runs in CI).
+   * - E6
+     - The sequencer's trace testbench sat among the scripts.
+     - low
+     - It is ``benches/logic/sequencer_trace_tb.sv`` beside the other logic benches, and the datasheet script reads it there.
+     - ``tests/test_datasheet.py`` runs the trace from its new place and checks the phase lengths (runs in CI).

@@ -52,6 +52,15 @@ def benches_in(config):
     return set(re.findall(r'(?m)^name\s*=\s*"(\w+)"', text))
 
 
+def uses_second_supply(bench):
+    """Whether a bench's deck drives vdd_input, since signoff refuses a parameter that a deck never uses."""
+    import tomllib
+
+    benches = tomllib.loads((ROOT / MAIN).read_text()).get("bench", [])
+    deck = next((entry.get("deck") for entry in benches if entry["name"] == bench), None)
+    return deck is None or "{vdd_input" in (ROOT / deck).read_text()
+
+
 def command(config, bench, corner, at=None, samples=0):
     words = ["signoff", "sim", config, bench, "--corner", corner]
     for setting in (at or "").split(","):
@@ -136,6 +145,9 @@ def main():
             print(f"crossings: no bench {bench} in {MAIN}, left out", flush=True)
             continue
         for label, config, corner, at in CROSSINGS:
+            # Leave vdd_input out where the deck has no such pin
+            if at and not uses_second_supply(bench):
+                at = ",".join(setting for setting in at.split(",") if not setting.startswith("vdd_input="))
             jobs.append((label, command(config, bench, corner, at)))
     for bench, corner in SAMPLED:
         if bench not in chosen:

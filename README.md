@@ -53,7 +53,7 @@ Every figure below comes from `signoff run signoff/epihold.toml` at the corners 
 
 The held full-scale peaks follow the MIM capacitance, which has no trim. The full-scale gain error is 0.24% at typical, and the peak moves 11.8% low at slow_cold and up to 13.8% high at fast_hot.
 
-The peak detector's track loop has at least 46.8° from 100 nA of rectifier current up to the full-scale edge, and its read loop at least 63°, but only 16 to 20° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
+The peak detector's track loop has at least 46.8° from 100 nA of rectifier current up to the full-scale edge, and its read loop at least 63°, but only 16 to 20° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. In the time domain, hold passes the input by at most 0.41 mV after a 1 mV step on the slope that 15 nA brings to CH (`track_overshoot_mv`, printed by `pd_loop`). A lead from a copy of the diode current met 45° at the three corners, but it took charge from CH as the rectifier turned off after each peak and raised the held-peak error to 3.78 mV at `ss_low`, so it was not kept (`doc/failures/pd-loop-margin-seventh.rst`). The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
 
 At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (7.3° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 1.85 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
 

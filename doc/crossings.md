@@ -6,6 +6,71 @@ its layout, every other block as its schematic. Do not edit by hand.
 
 | Bench | Crossing | Result | Rows as printed | Command |
 |---|---|---|---|---|
+| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 76.2741 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 76.274 to 78.771 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | slow_cold at 70 C | met | stability_csa met: 75.0226 deg (at least 45) at slow_cold temp=70.0; 2 values from 75.023 to 81.002 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
+| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.8152 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 74.815 to 78.651 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | fast_hot at -20 C | met | stability_csa met: 75.6864 deg (at least 45) at fast_hot temp=-20.0; 2 values from 75.686 to 77.922 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
+| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 75.6966 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 75.697 to 77.878 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_loop | typical at 1.7 V | met | stability_csa met: 75.7549 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 75.755 to 78.688 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | typical at 1.9 V | met | stability_csa met: 75.6206 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 75.621 to 78.892 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | ss_low | met | stability_csa met: 76.1764 deg (at least 45) at ss_low; 2 values from 76.176 to 78.51 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
+| csa_loop | ff_high | met | stability_csa met: 74.8389 deg (at least 45) at ff_high; 2 values from 74.839 to 78.6 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
+| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.15442 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.176627 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
+| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183438 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160838 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
+| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.145473 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.16571 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.182021 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140063 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
+| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190466 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
+| supply_step | slow_cold at 1.9 V | missed | supply_rejection missed: 4656.53 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 4909.37 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
+| supply_step | fast_hot at 1.7 V | missed | supply_rejection missed: 4611.43 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | fast_hot at -20 C | missed | supply_rejection missed: 3877.12 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
+| supply_step | fast_hot at 1.7 V and -20 C | missed | supply_rejection missed: 3979.59 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| supply_step | typical at 1.7 V | missed | supply_rejection missed: 4242.71 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | typical at 1.9 V | missed | supply_rejection missed: 4167.64 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | ss_low | missed | supply_rejection missed: 4028.75 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
+| supply_step | ff_high | missed | supply_rejection missed: 4401.14 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
+| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5114 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.4974 to 1.5114; return_to_baseline met: 0.0448 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0429 to 0.0448; shaper_headroom met: 246.9 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 246.9 to 247 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5554 to 1.5574; return_to_baseline met: 0.0975 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0621 to 0.0975; shaper_headroom met: 123.8 mV (at least 100) at slow_cold temp=70.0; 2 values from 123.8 to 124.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
+| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9534 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.9534 to 0.9594; return_to_baseline met: 0.6646 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.1869 to 0.6646; shaper_headroom met: 120.3 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 120.3 to 122.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | fast_hot at -20 C | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9134 to 0.9214; return_to_baseline met: 0.007 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0014 to 0.007; shaper_headroom met: 230.8 mV (at least 100) at fast_hot temp=-20.0; 2 values from 230.8 to 235.3 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
+| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9252 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9252 to 0.9334; return_to_baseline met: 0.1087 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0252 to 0.1087; shaper_headroom met: 138.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 138.6 to 140.2 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| pulse | typical at 1.7 V | met | peaking_time met: 1.2194 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2194 to 1.2254; return_to_baseline met: 0.0839 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0262 to 0.0839; shaper_headroom met: 187.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 187.8 to 190.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | typical at 1.9 V | met | peaking_time met: 1.2074 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2074 to 1.2134; return_to_baseline met: 0.0188 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.0093 to 0.0188; shaper_headroom met: 243.1 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.1 to 243.2 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | ss_low | met | peaking_time met: 0.9111 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9111 to 0.9193; return_to_baseline met: 0.0203 % (at most 1) at ss_low; 2 values from 0.0027 to 0.0203; shaper_headroom met: 105.7 mV (at least 100) at ss_low; 2 values from 105.7 to 106.9 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
+| pulse | ff_high | met | peaking_time met: 1.5834 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5774 to 1.5834; return_to_baseline met: 0.3314 % (at most 1) at ff_high; 2 values from 0.128 to 0.3314; shaper_headroom met: 114.7 mV (at least 100) at ff_high; 2 values from 114.7 to 116.9 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
+| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.292 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 3 values from 86.292 to 123.87 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.1974 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.197 to 124.66 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6044 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 3 values from 70.604 to 118.06 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.4478 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.448 to 121.49 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.713 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 3 values from 74.713 to 121.22 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.211 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 3 values from 77.211 to 123.96 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8305 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 3 values from 77.831 to 123.97 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| shaper_loops | ss_low | met | stability_shaper met: 75.0077 deg (at least 45) at ss_low; 3 values from 75.008 to 120.55 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
+| shaper_loops | ff_high | met | stability_shaper met: 80.1921 deg (at least 45) at ff_high; 3 values from 80.192 to 125.27 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
+| noise | slow_cold at 1.9 V | met | noise met: 1273.82 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1273.82 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | slow_cold at 70 C | met | noise met: 1490.84 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1490.84 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
+| noise | fast_hot at 1.7 V | met | noise met: 1456.8 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1456.8 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | fast_hot at -20 C | met | noise met: 1233.2 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1233.2 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
+| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1246.46 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1246.46 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| noise | typical at 1.7 V | met | noise met: 1374.79 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1374.79 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | ss_low | met | noise met: 1242.91 e- (at most 1500) at ss_low; noise_stretch missed: 1242.91 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
+| noise | ff_high | met | noise met: 1493.02 e- (at most 1500) at ff_high; noise_stretch missed: 1493.02 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0329 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0204 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.5097 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0336 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1393 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.041 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0216 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0655 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.0811 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5134 to 1.5274; return_to_baseline met: 0.0494 % (at most 1) at slow_cold; 2 values from 0.0439 to 0.0494; shaper_headroom met: 238.1 mV (at least 100) at slow_cold; baseline over samples: 0.3597 to 0.4097 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
+| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9454 to 0.9474; return_to_baseline met: 0.0877 % (at most 1) at fast_hot; 2 values from 0.0182 to 0.0877; shaper_headroom met: 149 mV (at least 100) at fast_hot; 2 values from 149 to 151.8; baseline over samples: 0.3545 to 0.4220 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
 | startup | slow_cold at 1.9 V | met | startup_current met: 7.3048 uA (at least 5, at most 20) at slow_cold vdd=1.9; startup_time met: 0.135 us (at most 20) at slow_cold vdd=1.9; 2 values from 0 to 0.135 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at vdd=1.9 --samples 0` |
 | startup | slow_cold at 70 C | met | startup_current met: 8.9681 uA (at least 5, at most 20) at slow_cold temp=70.0; startup_time met: 0.155 us (at most 20) at slow_cold temp=70.0; 2 values from 0 to 0.155 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at temp=70 --samples 0` |
 | startup | fast_hot at 1.7 V | met | startup_current met: 12.3193 uA (at least 5, at most 20) at fast_hot vdd=1.7; startup_time met: 0.085 us (at most 20) at fast_hot vdd=1.7; 2 values from 0 to 0.085 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --samples 0` |
@@ -15,71 +80,6 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
 | startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 76.2741 deg (at least 45) at slow_cold vdd=1.9; 2 values from 76.274 to 78.771 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| csa_loop | slow_cold at 70 C | met | stability_csa met: 75.0226 deg (at least 45) at slow_cold temp=70.0; 2 values from 75.023 to 81.002 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
-| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.8152 deg (at least 45) at fast_hot vdd=1.7; 2 values from 74.815 to 78.651 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --samples 0` |
-| csa_loop | fast_hot at -20 C | met | stability_csa met: 75.6864 deg (at least 45) at fast_hot temp=-20.0; 2 values from 75.686 to 77.922 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
-| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 75.6966 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 2 values from 75.697 to 77.878 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| csa_loop | typical at 1.7 V | met | stability_csa met: 75.7549 deg (at least 45) at typical vdd=1.7; 2 values from 75.755 to 78.688 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --samples 0` |
-| csa_loop | typical at 1.9 V | met | stability_csa met: 75.6206 deg (at least 45) at typical vdd=1.9; 2 values from 75.621 to 78.892 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --samples 0` |
-| csa_loop | ss_low | met | stability_csa met: 76.1764 deg (at least 45) at ss_low; 2 values from 76.176 to 78.51 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
-| csa_loop | ff_high | met | stability_csa met: 74.8389 deg (at least 45) at ff_high; 2 values from 74.839 to 78.6 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
-| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9; csa_load_margin met: 0.15442 V (at least 0.136) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --samples 0` |
-| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.176627 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
-| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7; csa_load_margin met: 0.183438 V (at least 0.136) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --samples 0` |
-| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160838 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
-| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7; csa_load_margin met: 0.145473 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7; csa_load_margin met: 0.16571 V (at least 0.136) at typical vdd=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --samples 0` |
-| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9; csa_load_margin met: 0.182021 V (at least 0.136) at typical vdd=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --samples 0` |
-| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140063 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
-| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190466 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
-| supply_step | slow_cold at 1.9 V | missed | supply_rejection missed: 4656.51 e- (at most 1500) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --samples 0` |
-| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 4909.34 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
-| supply_step | fast_hot at 1.7 V | missed | supply_rejection missed: 4611.38 e- (at most 1500) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --samples 0` |
-| supply_step | fast_hot at -20 C | missed | supply_rejection missed: 3877.09 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
-| supply_step | fast_hot at 1.7 V and -20 C | missed | supply_rejection missed: 3980.33 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| supply_step | typical at 1.7 V | missed | supply_rejection missed: 4242.67 e- (at most 1500) at typical vdd=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --samples 0` |
-| supply_step | typical at 1.9 V | missed | supply_rejection missed: 4167.61 e- (at most 1500) at typical vdd=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --samples 0` |
-| supply_step | ss_low | missed | supply_rejection missed: 4029.48 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
-| supply_step | ff_high | missed | supply_rejection missed: 4401.12 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0269 % (at most 1) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0139 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.5069 % (at most 1) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0208 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1519 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.053 % (at most 1) at typical vdd=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0121 % (at most 1) at typical vdd=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0966 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.082 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
-| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5114 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9; 2 values from 1.4974 to 1.5114; return_to_baseline met: 0.0448 % (at most 1) at slow_cold vdd=1.9; 2 values from 0.0428 to 0.0448; shaper_headroom met: 246.9 mV (at least 100) at slow_cold vdd=1.9; 2 values from 246.9 to 247 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --samples 0` |
-| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5554 to 1.5574; return_to_baseline met: 0.0974 % (at most 1) at slow_cold temp=70.0; 2 values from 0.062 to 0.0974; shaper_headroom met: 123.8 mV (at least 100) at slow_cold temp=70.0; 2 values from 123.8 to 124.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
-| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9534 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7; 2 values from 0.9534 to 0.9594; return_to_baseline met: 0.6647 % (at most 1) at fast_hot vdd=1.7; 2 values from 0.1869 to 0.6647; shaper_headroom met: 120.3 mV (at least 100) at fast_hot vdd=1.7; 2 values from 120.3 to 122.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --samples 0` |
-| pulse | fast_hot at -20 C | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9134 to 0.9214; return_to_baseline met: 0.007 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0014 to 0.007; shaper_headroom met: 230.8 mV (at least 100) at fast_hot temp=-20.0; 2 values from 230.8 to 235.3 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
-| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9252 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.9252 to 0.9334; return_to_baseline met: 0.1087 % (at most 1) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0.0252 to 0.1087; shaper_headroom met: 138.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7; 2 values from 138.6 to 140.2 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pulse | typical at 1.7 V | met | peaking_time met: 1.2194 us (at least 0.9, at most 1.6) at typical vdd=1.7; 2 values from 1.2194 to 1.2254; return_to_baseline met: 0.0839 % (at most 1) at typical vdd=1.7; 2 values from 0.0261 to 0.0839; shaper_headroom met: 187.8 mV (at least 100) at typical vdd=1.7; 2 values from 187.8 to 190.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --samples 0` |
-| pulse | typical at 1.9 V | met | peaking_time met: 1.2074 us (at least 0.9, at most 1.6) at typical vdd=1.9; 2 values from 1.2074 to 1.2134; return_to_baseline met: 0.0188 % (at most 1) at typical vdd=1.9; 2 values from 0.0093 to 0.0188; shaper_headroom met: 243.1 mV (at least 100) at typical vdd=1.9; 2 values from 243.1 to 243.2 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --samples 0` |
-| pulse | ss_low | met | peaking_time met: 0.9111 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9111 to 0.9193; return_to_baseline met: 0.0202 % (at most 1) at ss_low; 2 values from 0.0027 to 0.0202; shaper_headroom met: 105.7 mV (at least 100) at ss_low; 2 values from 105.7 to 106.9 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
-| pulse | ff_high | met | peaking_time met: 1.5834 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5774 to 1.5834; return_to_baseline met: 0.3314 % (at most 1) at ff_high; 2 values from 0.128 to 0.3314; shaper_headroom met: 114.7 mV (at least 100) at ff_high; 2 values from 114.7 to 116.9 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
-| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.292 deg (at least 45) at slow_cold vdd=1.9; 3 values from 86.292 to 123.87 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --samples 0` |
-| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.1974 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.197 to 124.66 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6044 deg (at least 45) at fast_hot vdd=1.7; 3 values from 70.604 to 118.06 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --samples 0` |
-| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.4478 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.448 to 121.49 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.713 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 3 values from 74.713 to 121.22 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.211 deg (at least 45) at typical vdd=1.7; 3 values from 77.211 to 123.96 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --samples 0` |
-| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8305 deg (at least 45) at typical vdd=1.9; 3 values from 77.831 to 123.97 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --samples 0` |
-| shaper_loops | ss_low | met | stability_shaper met: 75.0077 deg (at least 45) at ss_low; 3 values from 75.008 to 120.55 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
-| shaper_loops | ff_high | met | stability_shaper met: 80.1921 deg (at least 45) at ff_high; 3 values from 80.192 to 125.27 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
-| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5134 to 1.5274; return_to_baseline met: 0.0494 % (at most 1) at slow_cold; 2 values from 0.044 to 0.0494; shaper_headroom met: 238.1 mV (at least 100) at slow_cold; baseline over samples: 0.3601 to 0.4098 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
-| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9454 to 0.9474; return_to_baseline met: 0.0877 % (at most 1) at fast_hot; 2 values from 0.0182 to 0.0877; shaper_headroom met: 149 mV (at least 100) at fast_hot; 2 values from 149 to 151.8; baseline over samples: 0.3556 to 0.4223 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
-| noise | slow_cold at 1.9 V | met | noise met: 1273.83 e- (at most 1500) at slow_cold vdd=1.9; noise_stretch missed: 1273.83 e- (at most 1000) at slow_cold vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --samples 0` |
-| noise | slow_cold at 70 C | met | noise met: 1490.85 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1490.85 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
-| noise | fast_hot at 1.7 V | met | noise met: 1456.8 e- (at most 1500) at fast_hot vdd=1.7; noise_stretch missed: 1456.8 e- (at most 1000) at fast_hot vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --samples 0` |
-| noise | fast_hot at -20 C | met | noise met: 1233.21 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1233.21 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
-| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1246.47 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7; noise_stretch missed: 1246.47 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| noise | typical at 1.7 V | met | noise met: 1374.79 e- (at most 1500) at typical vdd=1.7; noise_stretch missed: 1374.79 e- (at most 1000) at typical vdd=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --samples 0` |
-| noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --samples 0` |
-| noise | ss_low | met | noise met: 1242.9 e- (at most 1500) at ss_low; noise_stretch missed: 1242.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
-| noise | ff_high | met | noise met: 1493.04 e- (at most 1500) at ff_high; noise_stretch missed: 1493.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
 | pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39143, out_small=0.39923, out_large=1.1259, out_top=1.1997, hold_none=0.39119, hold_small=0.39904, hold_large=1.1245, hold_top=1.1984, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00010588, bias=7.3048e-06, error_none_mv=1.4261, error_small_mv=1.2325, error_large_mv=0.45, error_top_mv=0.344, error_mv=1.4261, lag_none_mv=1.1879, lag_small_mv=1.0378, lag_large_mv=-0.919, lag_top_mv=-0.969, read_step_none_mv=0.2382, read_step_small_mv=0.1947, read_step_large_mv=1.369, read_step_top_mv=1.313, lag_mv=1.187 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
 | pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39145, out_small=0.3991, out_large=1.1261, out_top=1.1999, hold_none=0.39114, hold_small=0.39884, hold_large=1.1243, hold_top=1.1982, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013001, bias=8.9681e-06, error_none_mv=1.4488, error_small_mv=1.0954, error_large_mv=0.618, error_top_mv=0.518, error_mv=1.4488, lag_none_mv=1.137, lag_small_mv=0.8415, lag_large_mv=-1.136, lag_top_mv=-1.102, read_step_none_mv=0.3118, read_step_small_mv=0.2539, read_step_large_mv=1.754, read_step_top_mv=1.62, lag_mv=1.137 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
 | pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39182, out_small=0.39925, out_large=1.3113, out_top=1.4016, hold_none=0.39143, hold_small=0.39889, hold_large=1.3091, hold_top=1.4012, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00017868, bias=1.2319e-05, error_none_mv=1.8239, error_small_mv=1.2537, error_large_mv=-0.062, error_top_mv=-1.923, error_mv=1.923, lag_none_mv=1.428, lag_small_mv=0.8903, lag_large_mv=-2.223, lag_top_mv=-2.233, read_step_none_mv=0.3959, read_step_small_mv=0.3634, read_step_large_mv=2.161, read_step_top_mv=0.31, lag_mv=-2.233 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
