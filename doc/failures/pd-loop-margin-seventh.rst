@@ -42,7 +42,7 @@ The copy path is a derivative of the diode current, so over a whole event it add
 Variants tried by hand
 ----------------------
 
-These ran on the extracted netlist of the present cell with the new devices and an estimated wire load added to it, at typical, slow_cold and fast_hot and at the two passive crossings, without mismatch unless stated:
+These ran by hand on the extracted netlist of the present cell, with the new devices and an estimated wire load added to it, at typical, ``ss_low`` and fast_hot and for most also at slow_cold and ``ff_high``, without mismatch:
 
 - A pfet limiter on ``bias_p`` in series with the copy, from 0.3 to 4 uA, bounds the copy's swing. It gave 17.6 to 41.0 deg at ``ss_low``, with the nominal top case at -1.3 to -1.98 mV there. The limit that keeps the top case small also clamps the copy at 15 nA.
 - A longer copy pfet with a defined ratio (6/0.5, 2/0.5 or 1/0.3 um) puts the copy node's own pole near the crossing, and gave 11.7 to 18.4 deg at ``ss_low`` and at most 36.2 at typical.
@@ -52,7 +52,10 @@ These ran on the extracted netlist of the present cell with the new devices and 
 - A common source resistor of 20 to 80 kohm under the diode units, which makes K grow with current, took the margin at 1 uA and above to between -19 and 45 deg.
 - A mirror unit of 0.5 um instead of 1 um did not change K, because the narrow device carries as much as a 1 um unit (15 nA against 14 nA per unit at 15 nA on hold).
 - An ideal negative capacitance of 40 and 70 fF on the diode node (a controlled source, not a circuit) gave only 24.9 and 30.9 deg at typical.
+- With an ideal negative capacitance of 80 fF on the diode node, a lead of 2 um (about 10 fF) was enough for 46.2 to 64.5 deg at all five corners, because the lead then has only the rest of the node to cover. A negative capacitance takes no charge from hold, since it acts on the diode node before the rectifier.
+- A current-mode negative capacitance was built for that: a MIM from the copy node into an nfet diode with a standing current from ``bias_p``, mirrored four times onto the diode node, with a pfet source from ``bias_p`` for the mirror's standing current. With short devices, their ratios differ by 10 to 100% (narrow-width and drain-voltage effects), the net standing current sinks from the diode node, and because the OTA cannot pull that node up to vdd, the rectifier kept charging hold (7 to 19 mV without mismatch). With long, wide units and one more source unit than sink units, the errors were at most 1.5 mV, but the mirror's gate capacitance put a pole near 3 MHz in the path, and the margins were 32.0, 33.2 and 27.6 deg and 19.5 at ``ss_low``.
+- A MIM of 5 to 9 um from an nfet follower of the diode node into the OTA's fold node ``fold_n2``, so that the output cascode draws the neutralizing current without any standing current of its own, raised the crossing at 15 nA from 3.1 to 3.6 to 7.3 MHz at typical without adding phase. It gave 21.2, 13.8 and -77.5 deg at typical for 5, 7 and 9 um.
 
-Above the diode pole the loop gain is about gm I_hold / (n Vt C_d CH w^2), in which K does not appear. The margin at 15 nA is therefore close to the angle of wd/wc less about 10 deg from poles near 30 MHz, and a smaller mirror ratio alone does not help. A zero or a smaller C_d are the only levers, and both must avoid taking charge from hold after the peak.
+Above the diode pole the loop gain is about gm I_hold / (n Vt C_d CH w^2), in which K does not appear. The margin at 15 nA is therefore close to the angle of wd/wc less about 10 deg from poles near 30 MHz, and a smaller mirror ratio alone does not help. Of the levers that leave the crossing and the tracking speed alone, only a zero and a smaller C_d remain, and both must avoid taking charge from hold after the peak.
 
-What is left untried is a rectifier whose cut-off after the peak is fast compared with the input's fall, so that the copy path is bidirectional only while hold is still below the input and the loop can recharge it. The figures above are the best that this attempt reached.
+What remains is a negative capacitance on the diode node that is fast and whose standing currents cancel within a few tens of nanoamperes, so that only a small lead onto hold is needed, or a rectifier whose cut-off after the peak is fast compared with the input's fall, so that the copy path is bidirectional only while hold is still below the input and the loop can recharge it. The figures above are the best that this attempt reached.
