@@ -52,11 +52,10 @@ xmsn1 fold_n1 mirror vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14
 xmsn2 fold_n2 mirror vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * rectifier, on only in track
-* Keep the diode node small. At a few tens of nA its pole falls to the loop crossing, and K sets
-* both that and the lag on a full-scale edge, so 1/6 balances the slow_cold lag against creep.
-* The wire estimates are now about half of the node.
-xmrs amp track_on diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series switch, minimum width
-xmrsp amp track_off diode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes the diode's 20 uA at the rail
+* K = 1/6 balances the lag on a full-scale edge at slow_cold against creep. At a few tens of nA
+* the diode pole falls to the loop crossing, so the buffer and the lead below keep it out of the loop.
+xmrs amp track_on cg_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series switch, minimum width
+xmrsp amp track_off cg_in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes the diode's 20 uA at the rail
 xmroff diode track_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up only, minimum
 xmd1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six units against one, K = 1/6, short for a small gate load
 xmd2 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,12 +65,35 @@ xmd5 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xmd6 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk hold diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same unit as the diode
 
+* common-gate buffer between the OTA and the diode
+* The OTA's output node is as large as the diode node, so a common-gate nfet with a standing
+* current keeps it off the diode pole. Source and sink copy one replica, because their difference
+* reaches the OTA as an offset in track only.
+xmcg diode cg_bias cg_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at the full-scale edge within the OTA's swing
+xmbk cg_in ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standing sink, about 2.5 uA, large for matching
+xmrn cg_ref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the sink
+xmrp cg_ref cg_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the source
+xmbs diode cg_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standing source into the diode node
+xmgb cg_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA for the gate bias
+xmg1 cg_bias cg_bias cg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diodes, gate near 1.4 V
+xmg2 cg_mid cg_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* lead from an inverted copy of the diode current
+* The copy node rises with the rectifier current, so Cz returns to hold the current that the diode
+* node's capacitance takes from the mirror, and its zero follows the diode pole in weak inversion.
+* After a peak the copy falls back while the OTA turns the rectifier off and takes its charge from
+* hold, so Cz covers only what the common-gate buffer leaves on the diode node.
+xmcp copy diode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, many times the diode current for a fast copy node
+xmcn copy copy vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, weak inversion up to a few uA
+xmc0 copy bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ floor near 0.15 uA, holds copy when the rectifier is off
+
 * hold capacitor and reset step
 * The kick plate falls just after the reset switch opens and steps hold about 23 mV below
 * the input, more than any offset, so track always begins by charging and stores the offset.
 xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit
 xch2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit
 xckick hold kick sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF, about 23 mV step
+xcz hold copy sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ about 18 fF, sets the lead zero near the diode pole
 
 * input, feedback and output switches
 xmreset in reset_on hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 10 ns with 2 pF

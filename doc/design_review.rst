@@ -19,7 +19,7 @@ Findings of the plan review
      - The OTA's dominant pole and the rectifier charging CH made two integrators in the track loop, with under 1 degree of margin on a full-scale edge at fast_hot.
      - high
      - The OTA drives a diode-connected PMOS mirrored onto CH, so CH is the only integrator, and ``out`` is switched to the OTA only in read.
-     - ``pd_loop`` at 15 nA, 100 nA, 1 uA, the full-scale edge current and read, at every corner, and ``pd_error`` at 800 mV (both run in CI). ``pd_loop`` misses 45 degrees at 15 nA (see C4).
+     - ``pd_loop`` at 15 nA, 100 nA, 1 uA, the full-scale edge current and read, at every corner, and ``pd_error`` at 800 mV (both run in CI). ``pd_loop`` meets 45 degrees at every point since D4 was fixed (see C4).
    * - R2
      - CH reset to vss made track start far below the input at full drive, so a 1 MeV event read 15 to 144 mV and an empty trigger read as an event.
      - high
@@ -92,7 +92,7 @@ Cases of the second reading
      - A 1 MeV event drives at most about 23 nA into CH, where the rectifier's pole is lower than at the 100 nA design point, so track stability was shown only above the current of the smallest event.
      - medium
      - The diode pole and the loop crossing are designed for the 1 MeV current, and ``pd_loop`` adds a 15 nA point under the same 45 degree limit.
-     - Still open and listed (D4). ``pd_loop`` has the 15 nA point and gives 16.2 to 20.4 degrees there over the corners on the extracted layout, and at least 46.8 degrees from 100 nA up. The best figures, 19.5 to 25.4 degrees, came before the nfet pair's tail was raised to 40 uA for the top of the range (``doc/failures/pd-top-of-range.rst``).
+     - Met since D4 was fixed. ``pd_loop`` has the 15 nA point and gives 60.5 to 67.1 degrees there at the three corners on the extracted layout, and 49.2 at ``ss_low``.
 
 Findings of the review of the landed channel
 --------------------------------------------
@@ -126,8 +126,8 @@ The landed channel was read as a designer would and run at the crossings of the 
    * - D4
      - Track-loop phase margin at 15 nA of rectifier current is under 45 degrees.
      - high
-     - Not fixed after seven recorded attempts (``doc/failures/pd-loop-margin-fourth.rst`` to ``-seventh.rst``). Shorter pairs and a smaller diode node gave 29 to 38 degrees on the schematic, but the drawn cell's wiring on ``amp`` and ``diode`` took that to 11 to 25 degrees. A floor plan with the devices on ``amp`` at the row ends cut that wiring from 105 to 44 fF. A lead resistor beside CH gave at least 49.7 degrees but tripled the tracking time constant, and the held-peak error rose to 9.4 mV, so it was not kept. The seventh attempt added that zero, a lead from an inverted copy of the diode current onto CH. It gave 54.3, 49.8 and 48.6 degrees at the three corners, but the copy returns its charge from CH while the OTA turns the rectifier off after a peak, and the held-peak error rose to 2.51 mV at the corners and 3.78 mV at ``ss_low``, so it was not kept.
-     - ``pd_loop`` on the extracted layout: 20.4, 20.1 and 16.2 degrees at 15 nA at typical, slow_cold and fast_hot (runs in CI, listed in ``signoff/pending``). The best figures were 24.4, 25.4 and 19.5 degrees, before the tail of the nfet pair went to 40 uA.
+     - Fixed at the seventh recorded attempt (``doc/failures/pd-loop-margin-fourth.rst`` to ``-seventh.rst``). Shorter pairs, a smaller diode node and a shorter floor plan gave at most 25 degrees on the drawn cell, and a lead resistor beside CH tripled the tracking time constant. A lead from an inverted copy of the diode current onto CH met the margin, but the copy returns its charge from CH while the OTA turns the rectifier off after a peak, which raised the held-peak error past 3 mV at ``ss_low``. A common-gate buffer now keeps the OTA's output node off the diode pole, so a smaller lead suffices.
+     - ``pd_loop`` on the extracted layout (runs in CI): 67.1, 65.5 and 60.5 degrees at 15 nA at typical, slow_cold and fast_hot, 49.2 at ``ss_low`` and 72.7 at ``ff_high``, and at least 57.9 degrees at every supply and temperature crossing (``doc/crossings.md``).
    * - D5
      - A 1 mV step on vdd read as about 470,000 electrons, because the input device's source was vdd and the detector returned to vss.
      - high
@@ -176,8 +176,8 @@ The built channel was cloned afresh and run from its README, and the peak detect
    * - E2
      - The track loop has 20.4, 20.1 and 16.2 degrees at 15 nA on the extracted layout and 7.3 at ``ss_low``. In the transient, hold approaches the input without visible ringing, so the margin is not yet an error, but the row is binding.
      - high
-     - Not fixed. The forward-path zero was tried as the seventh attempt (``doc/failures/pd-loop-margin-seventh.rst``): it met 45 degrees at the corners and at ``ff_high`` and halved the overshoot, but it took charge from CH after every peak and raised the held-peak error past 3 mV at ``ss_low``. ``pd_loop`` now prints ``track_overshoot_mv``, the overshoot of hold over the input after a 1 mV step on the 15 nA slope.
-     - ``pd_loop`` on the extracted layout (runs in CI), with ``track_overshoot_mv`` of 0.34, 0.29 and 0.41 mV at typical, slow_cold and fast_hot, 0.48 at ``ss_low`` and 0.26 at ``ff_high``. The row stays in ``signoff/pending``.
+     - Fixed. The forward-path zero comes from an inverted copy of the diode current, with a MIM onto CH, and a common-gate buffer between the OTA and the diode node halves the node that the zero must cover, so the charge that the copy returns after a peak stays small (``doc/failures/pd-loop-margin-seventh.rst``). ``pd_loop`` now prints ``track_overshoot_mv``, the overshoot of hold over the input after a 1 mV step on the 15 nA slope.
+     - ``pd_loop`` on the extracted layout (runs in CI): at least 59.5 degrees at the three corners and 49.2 at ``ss_low``, and ``track_overshoot_mv`` of 0.010, 0.007 and 0.061 mV at typical, slow_cold and fast_hot (from 0.34, 0.29 and 0.41). ``held_peak_error`` over 16 samples is 1.41, 1.44 and 1.71 mV and 2.38 at ``ss_low`` (from 1.74, 1.55, 2.26 and 1.85), with the lag and read step printed apart.
    * - E3
      - A trigger that was already high when ``reset_n`` was released started an event.
      - medium

@@ -36,7 +36,7 @@ if {[catch {
     set rows {
         {xmb0 xmb1 xmb3 xmtn1 xmtn2 xmtn3 xmtn4 dummy:xmn1:2:vss xmn1:2 xmn2:2 xmn2:2 xmn1:2 dummy:xmn1:2:vss xmsn1 xmsn2 xmb6 xmcn1 xmcn2}
         {xmb2 xmb4 xmb5 xmtp1 xmtp2 dummy:xmp1:2:vdd xmp1:2 xmp2:2 xmp2:2 xmp1:2 dummy:xmp1:2:vdd xmsp1a xmsp2a xmsp1b xmsp2b xmsp2c xmsp1c xmsp2d xmsp1d xmsp1e xmsp2e xmcp1 xmcp2}
-        {xdk1n xdk1p xdk2n xdk2p xds1n xds1p xds2n xds2p xmreset xdr1n xdr1p xdr2n xdr2p xdt1n xdt1p xdt2n xdt2p xmroff xmd1 xmd2 xmd3 xmk xmd4 xmd5 xmd6 xmrs xmrsp xmfb xmfbp xmout xmoutp xmin xminp}
+        {xdk1n xdk1p xdk2n xdk2p xds1n xds1p xds2n xds2p xmreset xdr1n xdr1p xdr2n xdr2p xdt1n xdt1p xdt2n xdt2p xmgb xmg1 xmg2 xmrn xmrp xmc0 xmcn xmbs xmroff xmcp xmd1 xmd2 xmd3 xmk xmd4 xmd5 xmd6 xmcg xmbk xmrs xmrsp xmfb xmfbp xmout xmoutp xmin xminp}
     }
     set finger_max 5.0
 

@@ -11,7 +11,7 @@ epihold is one linear readout channel of a 16-channel silicon-strip detector chi
            follower      [bias_gen] feeds every block      clk, trigger --> [sequencer] --> valid
 ```
 
-The peak detector stores its own offset with the peak. In track, the OTA's output current drives a diode-connected PMOS that is mirrored onto the hold capacitor CH, so CH is the loop's only integrator and CH settles at the input peak less the OTA offset. In read, the input is switched off and the OTA follows CH, which adds the same offset back. As reset ends, CH is stepped about 23 mV below the input, so track always starts by charging and the offset is stored whatever its sign.
+The peak detector stores its own offset with the peak. In track, the OTA's output current drives a diode-connected PMOS through a common-gate buffer, and the diode is mirrored onto the hold capacitor CH, so CH is the loop's only integrator and CH settles at the input peak less the OTA offset. An inverted copy of the diode current drives a small capacitor onto CH, which gives the loop a zero that follows the diode pole down to the smallest event's current. In read, the input is switched off and the OTA follows CH, which adds the same offset back. As reset ends, CH is stepped about 23 mV below the input, so track always starts by charging and the offset is stored whatever its sign.
 
 The input device's source and well are a pin of their own, `vdd_input`, which is also the detector's AC return. The amplifier's output follows `vdd_input`, so stage 1 of the shaper takes it differentially: its positive input sits on copies of the pole-zero and feedback networks fed from `vdd_input`, and a step common to both inputs cancels there.
 
@@ -53,9 +53,9 @@ Every figure below comes from `signoff run signoff/epihold.toml` at the corners 
 
 The held full-scale peaks follow the MIM capacitance, which has no trim. The full-scale gain error is 0.24% at typical, and the peak moves 11.8% low at slow_cold and up to 13.8% high at fast_hot.
 
-The peak detector's track loop has at least 46.8° from 100 nA of rectifier current up to the full-scale edge, and its read loop at least 63°, but only 16 to 20° at 15 nA, the current of the smallest (1 MeV) event, on the extracted layout. In the time domain, hold passes the input by at most 0.41 mV after a 1 mV step on the slope that 15 nA brings to CH (`track_overshoot_mv`, printed by `pd_loop`). A lead from a copy of the diode current met 45° at the three corners, but it took charge from CH as the rectifier turned off after each peak and raised the held-peak error to 3.78 mV at `ss_low`, so it was not kept (`doc/failures/pd-loop-margin-seventh.rst`). The supply-step row misses too. Both are open, with their reasons and attempts, in `signoff/pending`.
+The peak detector's track loop has at least 60.5° at 15 nA of rectifier current, the current of the smallest (1 MeV) event, and at least 57.2° from 100 nA up to the full-scale edge, at the three corners on the extracted layout. Its read loop has at least 59.5°. In the time domain, hold passes the input by at most 0.06 mV after a 1 mV step on the slope that 15 nA brings to CH (`track_overshoot_mv`, printed by `pd_loop`). The lead returns some charge from CH as the rectifier turns off after each peak, and its size is a balance between the margin at `ss_low` and the held-peak error there (`doc/failures/pd-loop-margin-seventh.rst`). The supply-step row misses. It is open, with its reasons and attempts, in `signoff/pending`.
 
-At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the peak detector's loop margin at 15 nA (7.3° at `ss_low`) and the supply-step row, which miss at every corner. Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 1.85 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
+At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the supply-step row, which misses at every crossing. The peak detector's loop keeps at least 49.2° (15 nA at `ss_low`). Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 2.38 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
 
 Over 16 mismatch samples the shaper's baseline spreads from 0.356 to 0.422 V at fast_hot and from 0.360 to 0.410 V at slow_cold (`pulse` with `--samples 16`, in `doc/crossings.md`). The peak detector's input range starts at 0.35 V, so the lowest sample keeps 6 mV. The highest full-scale peak, 110% at `ss_low` or fast_hot, is about 1.40 V, which `pd_error`'s top case holds at every corner.
 
@@ -111,7 +111,7 @@ The amplifier's bias filters end near 500 Hz, so the channel needs a few millise
 
 ## Layout
 
-The peak detector is drawn by `layout/peak_detector.tcl`, a Magic script that reads the cell's netlist, makes every device from the kit's generators and places the MOSFETs in rows from a floor plan. The input pairs are split into units in a common-centroid ABBA row with a dummy at each end, the rectifier's mirror unit sits among its diode units, and CH is two MIM units beside the kick capacitor. Each terminal drops on metal2 to a metal3 track of its net below its row, nets that span rows are joined at the right edge, and the hold node's tracks run between a vss and a vdd track, because a switched line beside hold stepped CH by 18 mV in the first extraction (`doc/failures/pd-layout-hold-coupling.rst`). `make layout` writes `build/layout/peak_detector.gds`, and `make layout-png` draws `doc/peak_detector_layout.png`.
+The peak detector is drawn by `layout/peak_detector.tcl`, a Magic script that reads the cell's netlist, makes every device from the kit's generators and places the MOSFETs in rows from a floor plan. The input pairs are split into units in a common-centroid ABBA row with a dummy at each end, the rectifier's mirror unit sits among its diode units with the copy and the common-gate buffer on either side, and CH is two MIM units beside the kick and lead capacitors. Each terminal drops on metal2 to a metal3 track of its net below its row, nets that span rows are joined at the right edge, and the hold node's tracks run between a vss and a vdd track, because a switched line beside hold stepped CH by 18 mV in the first extraction (`doc/failures/pd-layout-hold-coupling.rst`). `make layout` writes `build/layout/peak_detector.gds`, and `make layout-png` draws `doc/peak_detector_layout.png`.
 
 ![Peak detector layout](doc/peak_detector_layout.png)
 

@@ -60,15 +60,6 @@ its layout, every other block as its schematic. Do not edit by hand.
 | noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
 | noise | ss_low | met | noise met: 1242.91 e- (at most 1500) at ss_low; noise_stretch missed: 1242.91 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
 | noise | ff_high | met | noise met: 1493.02 e- (at most 1500) at ff_high; noise_stretch missed: 1493.02 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0329 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0204 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.5097 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0336 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1393 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.041 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0216 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0655 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.0811 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
 | pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5134 to 1.5274; return_to_baseline met: 0.0494 % (at most 1) at slow_cold; 2 values from 0.0439 to 0.0494; shaper_headroom met: 238.1 mV (at least 100) at slow_cold; baseline over samples: 0.3597 to 0.4097 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
 | pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9454 to 0.9474; return_to_baseline met: 0.0877 % (at most 1) at fast_hot; 2 values from 0.0182 to 0.0877; shaper_headroom met: 149 mV (at least 100) at fast_hot; 2 values from 149 to 151.8; baseline over samples: 0.3545 to 0.4220 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
 | startup | slow_cold at 1.9 V | met | startup_current met: 7.3048 uA (at least 5, at most 20) at slow_cold vdd=1.9; startup_time met: 0.135 us (at most 20) at slow_cold vdd=1.9; 2 values from 0 to 0.135 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at vdd=1.9 --samples 0` |
@@ -80,21 +71,30 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
 | startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39143, out_small=0.39923, out_large=1.1259, out_top=1.1997, hold_none=0.39119, hold_small=0.39904, hold_large=1.1245, hold_top=1.1984, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00010588, bias=7.3048e-06, error_none_mv=1.4261, error_small_mv=1.2325, error_large_mv=0.45, error_top_mv=0.344, error_mv=1.4261, lag_none_mv=1.1879, lag_small_mv=1.0378, lag_large_mv=-0.919, lag_top_mv=-0.969, read_step_none_mv=0.2382, read_step_small_mv=0.1947, read_step_large_mv=1.369, read_step_top_mv=1.313, lag_mv=1.187 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39145, out_small=0.3991, out_large=1.1261, out_top=1.1999, hold_none=0.39114, hold_small=0.39884, hold_large=1.1243, hold_top=1.1982, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013001, bias=8.9681e-06, error_none_mv=1.4488, error_small_mv=1.0954, error_large_mv=0.618, error_top_mv=0.518, error_mv=1.4488, lag_none_mv=1.137, lag_small_mv=0.8415, lag_large_mv=-1.136, lag_top_mv=-1.102, read_step_none_mv=0.3118, read_step_small_mv=0.2539, read_step_large_mv=1.754, read_step_top_mv=1.62, lag_mv=1.137 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
-| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39182, out_small=0.39925, out_large=1.3113, out_top=1.4016, hold_none=0.39143, hold_small=0.39889, hold_large=1.3091, hold_top=1.4012, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00017868, bias=1.2319e-05, error_none_mv=1.8239, error_small_mv=1.2537, error_large_mv=-0.062, error_top_mv=-1.923, error_mv=1.923, lag_none_mv=1.428, lag_small_mv=0.8903, lag_large_mv=-2.223, lag_top_mv=-2.233, read_step_none_mv=0.3959, read_step_small_mv=0.3634, read_step_large_mv=2.161, read_step_top_mv=0.31, lag_mv=-2.233 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39153, out_small=0.39927, out_large=1.3117, out_top=1.4037, hold_none=0.39134, hold_small=0.39909, hold_large=1.3095, hold_top=1.4016, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014613, bias=1.0052e-05, error_none_mv=1.5251, error_small_mv=1.2677, error_large_mv=0.351, error_top_mv=0.217, error_mv=1.5251, lag_none_mv=1.3409, lag_small_mv=1.0921, lag_large_mv=-1.829, lag_top_mv=-1.873, read_step_none_mv=0.1842, read_step_small_mv=0.1756, read_step_large_mv=2.18, read_step_top_mv=2.09, lag_mv=-1.8 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
-| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.3914, out_small=0.39917, out_large=1.3115, out_top=1.4028, hold_none=0.39114, hold_small=0.39892, hold_large=1.3096, hold_top=1.4014, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00013815, bias=9.7412e-06, error_none_mv=1.4021, error_small_mv=1.1671, error_large_mv=0.133, error_top_mv=-0.646, error_mv=1.4021, lag_none_mv=1.1448, lag_small_mv=0.9244, lag_large_mv=-1.769, lag_top_mv=-2.132, read_step_none_mv=0.2573, read_step_small_mv=0.2427, read_step_large_mv=1.902, read_step_top_mv=1.486, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.3914, out_small=0.3991, out_large=1.2104, out_top=1.2922, hold_none=0.39114, hold_small=0.39888, hold_large=1.2086, hold_top=1.2906, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00013358, bias=9.2996e-06, error_none_mv=1.3958, error_small_mv=1.1038, error_large_mv=0.406, error_top_mv=0.195, error_mv=1.3958, lag_none_mv=1.1396, lag_small_mv=0.8772, lag_large_mv=-1.436, lag_top_mv=-1.475, read_step_none_mv=0.2562, read_step_small_mv=0.2266, read_step_large_mv=1.842, read_step_top_mv=1.67, lag_mv=-1.475, read | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
-| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39148, out_small=0.39918, out_large=1.2105, out_top=1.2924, hold_none=0.39128, hold_small=0.39901, hold_large=1.2085, hold_top=1.2904, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014027, bias=9.5559e-06, error_none_mv=1.4773, error_small_mv=1.1802, error_large_mv=0.454, error_top_mv=0.369, error_mv=1.4773, lag_none_mv=1.2756, lag_small_mv=1.007, lag_large_mv=-1.537, lag_top_mv=-1.579, read_step_none_mv=0.2017, read_step_small_mv=0.1732, read_step_large_mv=1.991, read_step_top_mv=1.948, lag_mv=-1.579, re | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
-| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39139, out_small=0.39918, out_large=1.3114, out_top=1.4027, hold_none=0.39111, hold_small=0.39892, hold_large=1.3093, hold_top=1.4013, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00013952, bias=9.8798e-06, error_none_mv=1.3852, error_small_mv=1.1838, error_large_mv=0.042, error_top_mv=-0.776, error_mv=1.3852, lag_none_mv=1.1089, lag_small_mv=0.9204, lag_large_mv=-1.999, lag_top_mv=-2.211, read_step_none_mv=0.2763, read_step_small_mv=0.2634, read_step_large_mv=2.041, read_step_top_mv=1.435, lag_mv=-2.211, read_st | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
-| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39133, out_small=0.39896, out_large=1.1258, out_top=1.1996, hold_none=0.39114, hold_small=0.39882, hold_large=1.124, hold_top=1.1979, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00012886, bias=8.8465e-06, error_none_mv=1.3273, error_small_mv=0.964, error_large_mv=0.36, error_top_mv=0.274, error_mv=1.3273, lag_none_mv=1.142, lag_small_mv=0.8159, lag_large_mv=-1.443, lag_top_mv=-1.47, read_step_none_mv=0.1853, read_step_small_mv=0.1481, read_step_large_mv=1.803, read_step_top_mv=1.744, lag_mv=-1.47, read_step_mv | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
-| pd_loop | slow_cold at 1.9 V | missed | stability_peak_detector missed: 22.6744 deg (at least 45) at slow_cold vdd=1.9; 5 values from 22.674 to 85.075, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_loop | slow_cold at 70 C | missed | stability_peak_detector missed: 23.1252 deg (at least 45) at slow_cold temp=70.0; 5 values from 23.125 to 82.42, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
-| pd_loop | fast_hot at 1.7 V | missed | stability_peak_detector missed: 16.4234 deg (at least 45) at fast_hot vdd=1.7; 5 values from 16.423 to 80.401, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_loop | fast_hot at -20 C | missed | stability_peak_detector missed: 17.3815 deg (at least 45) at fast_hot temp=-20.0; 5 values from 17.381 to 82.242, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
-| pd_loop | fast_hot at 1.7 V and -20 C | missed | stability_peak_detector missed: 17.2721 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 17.272 to 81.445, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_loop | typical at 1.7 V | missed | stability_peak_detector missed: 19.3355 deg (at least 45) at typical vdd=1.7; 5 values from 19.335 to 82.11, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
-| pd_loop | typical at 1.9 V | missed | stability_peak_detector missed: 20.5423 deg (at least 45) at typical vdd=1.9; 5 values from 20.542 to 83.132, 1 outside | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
-| pd_loop | ss_low | missed | stability_peak_detector missed: 7.3359 deg (at least 45) at ss_low; 5 values from 7.3359 to 76.081, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
-| pd_loop | ff_high | missed | stability_peak_detector missed: 25.9805 deg (at least 45) at ff_high; 5 values from 25.98 to 84.172, 1 outside | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
+| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
+| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2319, error_large_mv=-1.722, error_top_mv=-3.565, error_mv=3.565, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.681, lag_top_mv=-3.715, read_step_none_mv=0.3125, read_step_small_mv=0.499, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.71 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39054, out_small=0.39822, out_large=1.3103, out_top=1.4023, hold_none=0.39018, hold_small=0.39784, hold_large=1.3083, hold_top=1.4004, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015657, bias=1.0052e-05, error_none_mv=0.5355, error_small_mv=0.2246, error_large_mv=-1.044, error_top_mv=-1.194, error_mv=1.194, lag_none_mv=0.1774, lag_small_mv=-0.1635, lag_large_mv=-3.012, lag_top_mv=-3.077, read_step_none_mv=0.3581, read_step_small_mv=0.3881, read_step_large_mv=1.968, read_step_top_mv=1.883, lag_mv= | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
+| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39081, out_small=0.39848, out_large=1.3102, out_top=1.4016, hold_none=0.3904, hold_small=0.39807, hold_large=1.3085, hold_top=1.4002, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014825, bias=9.7412e-06, error_none_mv=0.8076, error_small_mv=0.4826, error_large_mv=-1.147, error_top_mv=-1.922, error_mv=1.922, lag_none_mv=0.4031, lag_small_mv=0.0745, lag_large_mv=-2.865, lag_top_mv=-3.236, read_step_none_mv=0.4045, read_step_small_mv=0.4081, read_step_large_mv=1.718, read_step_top_mv=1.314, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39073, out_small=0.39847, out_large=1.209, out_top=1.2908, hold_none=0.39033, hold_small=0.39809, hold_large=1.2074, hold_top=1.2893, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014299, bias=9.2996e-06, error_none_mv=0.7283, error_small_mv=0.4676, error_large_mv=-0.952, error_top_mv=-1.181, error_mv=1.181, lag_none_mv=0.3339, lag_small_mv=0.0925, lag_large_mv=-2.624, lag_top_mv=-2.684, read_step_none_mv=0.3944, read_step_small_mv=0.3751, read_step_large_mv=1.672, read_step_top_mv=1.503, lag_mv=-2.684, r | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
+| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39053, out_small=0.39827, out_large=1.209, out_top=1.291, hold_none=0.39015, hold_small=0.3979, hold_large=1.2072, hold_top=1.2892, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014997, bias=9.5559e-06, error_none_mv=0.5259, error_small_mv=0.2697, error_large_mv=-0.97, error_top_mv=-1.072, error_mv=1.072, lag_none_mv=0.1535, lag_small_mv=-0.0956, lag_large_mv=-2.769, lag_top_mv=-2.827, read_step_none_mv=0.3724, read_step_small_mv=0.3653, read_step_large_mv=1.799, read_step_top_mv=1.755, lag_mv=-2.827, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
+| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39123, out_small=0.3991, out_large=1.3107, out_top=1.402, hold_none=0.39079, hold_small=0.39869, hold_large=1.3089, hold_top=1.4008, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014972, bias=9.8798e-06, error_none_mv=1.2324, error_small_mv=1.1015, error_large_mv=-0.633, error_top_mv=-1.437, error_mv=1.437, lag_none_mv=0.7904, lag_small_mv=0.6923, lag_large_mv=-2.486, lag_top_mv=-2.691, read_step_none_mv=0.442, read_step_small_mv=0.4092, read_step_large_mv=1.853, read_step_top_mv=1.254, lag_mv=-2.691, read_step_ | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
+| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39018, out_small=0.39782, out_large=1.124, out_top=1.1978, hold_none=0.3902, hold_small=0.39758, hold_large=1.1224, hold_top=1.1963, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.0001377, bias=8.8465e-06, error_none_mv=0.1799, error_small_mv=-0.1754, error_large_mv=-1.408, error_top_mv=-1.513, error_mv=1.513, lag_none_mv=0.2036, lag_small_mv=-0.4228, lag_large_mv=-3.049, lag_top_mv=-3.094, read_step_none_mv=-0.0237, read_step_small_mv=0.2474, read_step_large_mv=1.641, read_step_top_mv=1.581, lag_mv=-3.094, read_ | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
+| pd_loop | slow_cold at 1.9 V | met | stability_peak_detector met: 58.09 deg (at least 45) at slow_cold vdd=1.9; 5 values from 58.09 to 84.565 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_loop | slow_cold at 70 C | met | stability_peak_detector met: 61.5644 deg (at least 45) at slow_cold temp=70.0; 5 values from 61.564 to 80.241 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
+| pd_loop | fast_hot at 1.7 V | met | stability_peak_detector met: 60.4107 deg (at least 45) at fast_hot vdd=1.7; 5 values from 60.411 to 78.045 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_loop | fast_hot at -20 C | met | stability_peak_detector met: 57.8845 deg (at least 45) at fast_hot temp=-20.0; 5 values from 57.885 to 81.693 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
+| pd_loop | fast_hot at 1.7 V and -20 C | met | stability_peak_detector met: 58.4801 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 58.48 to 79.984 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_loop | typical at 1.7 V | met | stability_peak_detector met: 61.7838 deg (at least 45) at typical vdd=1.7; 5 values from 61.784 to 80.727 | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.7 --samples 0` |
+| pd_loop | typical at 1.9 V | met | stability_peak_detector met: 59.1526 deg (at least 45) at typical vdd=1.9; 5 values from 59.153 to 82.539 | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
+| pd_loop | ss_low | met | stability_peak_detector met: 49.1712 deg (at least 45) at ss_low; 5 values from 49.171 to 74.786 | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
+| pd_loop | ff_high | met | stability_peak_detector met: 60.5257 deg (at least 45) at ff_high; 5 values from 60.526 to 83.198 | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0536 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0416 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4939 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0387 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1249 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0344 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0338 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0548 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.072 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
