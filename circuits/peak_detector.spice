@@ -70,13 +70,13 @@ xmk hold diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * current keeps it off the diode pole. Source and sink copy one replica, because their difference
 * reaches the OTA as an offset in track only.
 xmcg diode cg_bias cg_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at the full-scale edge within the OTA's swing
-xmbk cg_in ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standing sink, about 2.5 uA, large for matching
+xmbk cg_in ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standing sink, about 4 uA at typical, large for matching
 xmrn cg_ref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the sink
 xmrp cg_ref cg_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the source
 xmbs diode cg_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standing source into the diode node
-xmgb cg_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA for the gate bias
+xmgb cg_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA for the gate bias
 xmg1 cg_bias cg_bias cg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diodes, gate near 1.4 V
-xmg2 cg_mid cg_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg2 cg_mid cg_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the upper diode
 
 * lead from an inverted copy of the diode current
 * The copy node rises with the rectifier current, so Cz returns to hold the current that the diode

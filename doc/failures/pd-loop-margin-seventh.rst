@@ -64,8 +64,8 @@ Above the diode pole the loop gain is about gm I_hold / (n Vt C_d CH w^2), in wh
 Fix
 ---
 
-The lead has to cover only what the diode node holds, so the node was made smaller. A common-gate nfet (4/0.5 um, gate near 1.4 V from two nfet diodes) now sits between the rectifier's series switch and the diode node, so the OTA's output node, about as large as the diode node, is no longer on the diode pole. A standing current of about 2.5 uA keeps the buffer's input pole well above the crossing. It is fed into the diode node by a pfet and drawn from the buffer's input by an nfet, and both copy one nfet and pfet replica on the detector's ``ib`` (all 8/8 um), because their difference reaches the OTA as an offset in track that read does not see. With 2.5 uA in 4/4 um devices that difference spread the empty trigger's error to 2.57 mV at slow_cold, and with 1.2 uA in 8/16 um devices the buffer's pole cost about 8 degrees at ``ss_low``. The lead was then set to 2.8 um, between 49 degrees at ``ss_low`` and the charge that it returns after a peak.
+The lead has to cover only what the diode node holds, so the node was made smaller. A common-gate nfet (4/0.5 um, gate near 1.4 V from two nfet diodes) now sits between the rectifier's series switch and the diode node, so the OTA's output node, about as large as the diode node, is no longer on the diode pole. A standing current of about 4 uA at typical (3.4 to 5.0 uA over the corners, from the operating point of the extracted cell) keeps the buffer's input pole well above the crossing. It is fed into the diode node by a pfet and drawn from the buffer's input by an nfet, and both copy one nfet and pfet replica on the detector's ``ib`` (all 8/8 um), because their difference reaches the OTA as an offset in track that read does not see. With the same current in 4/4 um devices that difference spread the empty trigger's error to 2.57 mV at slow_cold, and with half the current in 8/16 um devices the buffer's pole cost about 8 degrees at ``ss_low``. The lead was then set to 2.8 um, between 49 degrees at ``ss_low`` and the charge that it returns after a peak.
 
-The last lines of the table above come from the kept cell. At 100 nA, 1 uA and the full-scale edge the track loop has at least 57.2 degrees. The row takes the smallest of the track points and read, which is now the read loop at 59.5 to 60.5 degrees everywhere except at ``ss_low``. Read had 63.7 to 71.1 degrees before, and the cause of the loss was not traced. Every supply and temperature crossing in ``doc/crossings.md`` has at least 57.9 degrees. The whole channel gives INL of 0.033, 0.059 and 0.090% of full scale (``linearity``), ``held_peak_levels`` of 1.40, 1.55 and 1.31 mV and ``model_agreement`` of at most 0.16% (``model``), with 2.973 mW at typical (``channel``). The buffer, its replica and the copy add about 18 uW.
+The last lines of the table above come from the kept cell. At 100 nA, 1 uA and the full-scale edge the track loop has at least 66.3 degrees at the three corners and 57.2 at ``ss_low``. The row takes the smallest of the track points and read, which is now the read loop at 59.5 to 60.5 degrees everywhere except at ``ss_low``. Read had 63.7 to 71.1 degrees before, and the cause of the loss was not traced. Every supply and temperature crossing in ``doc/crossings.md`` has at least 57.9 degrees. The whole channel gives INL of 0.033, 0.059 and 0.090% of full scale (``linearity``), ``held_peak_levels`` of 1.40, 1.55 and 1.31 mV and ``model_agreement`` of at most 0.16% (``model``), with 2.973 mW at typical (``channel``). The buffer, its replica, its gate bias and the copy's floor draw about 9.7 uA at typical, which is most of the 18 uW that the channel's power rose by.
 
 The lead still returns some charge after each peak, about 1 mV on the full-scale cases at ``ss_low``. A faster cut-off of the rectifier after the peak, or a negative capacitance on the diode node whose standing currents cancel within a few tens of nanoamperes, would let the lead shrink further.
