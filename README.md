@@ -53,7 +53,7 @@ Every figure below comes from `signoff run signoff/epihold.toml` at the corners 
 
 The held full-scale peaks follow the MIM capacitance, which has no trim. The full-scale gain error is 0.13% at typical, and the peak moves 11.9% low at slow_cold and up to 13.5% high at fast_hot.
 
-The peak detector's track loop has at least 60.5° at 15 nA of rectifier current, the current of the smallest (1 MeV) event, and at least 66.3° from 100 nA up to the full-scale edge, at the three corners on the extracted layout. Its read loop has at least 59.5°. In the time domain, hold passes the input by at most 0.06 mV after a 1 mV step on the slope that 15 nA brings to CH (`track_overshoot_mv`, printed by `pd_loop`). The lead returns some charge from CH as the rectifier turns off after each peak, and its size is a balance between the margin at `ss_low` and the held-peak error there (`doc/failures/pd-loop-margin-seventh.rst`). The supply-step row misses. It is open, with its reasons and attempts, in `signoff/pending`.
+The peak detector's track loop has at least 60.5° at 15 nA of rectifier current, the current of the smallest (1 MeV) event, and at least 66.3° from 100 nA up to the full-scale edge, at the three corners on the extracted layout (`pd_loop` in the sign-off run above). Its read loop has at least 59.5°. In the time domain, hold passes the input by at most 0.06 mV after a 1 mV step on the slope that 15 nA brings to CH (`track_overshoot_mv`, printed by `pd_loop`). The lead returns some charge from CH as the rectifier turns off after each peak, and its size is a balance between the margin at `ss_low` and the held-peak error there (`doc/failures/pd-loop-margin-seventh.rst`). The supply-step row misses. It is open, with its reasons and attempts, in `signoff/pending`.
 
 At the crossings of supply, temperature and passives (`doc/crossings.md`, one run each without mismatch), every row that these benches hold is met except the supply-step row, which misses at every crossing. The peak detector's loop keeps at least 49.2° (15 nA at `ss_low`). Noise comes within 10 electrons of its limit at slow_cold with 70 C (1491 e) and at `ff_high` (1493 e). Over 16 mismatch samples the held-peak error at `ss_low` reads 2.38 mV on a peak at 110% of full scale (`signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 16`).
 
