@@ -27,7 +27,7 @@ xmo4 ib_sh3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xmo5 ib_pd vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reference level
-* vref follows the amplifier's idle level by 0.15, which cancels the level that Rpz carries into
+* vref follows the amplifier's idle level by 0.16, which cancels the level that Rpz carries into
 * the shaper, and the PTAT drop on xrv balances the lvt diode, so the shaper's baseline stays flat.
 xmov vraw vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; core unit, PTAT current
 xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=122 ; 5.1 times Rs, PTAT weight of the baseline
@@ -36,15 +36,12 @@ xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* replica of the amplifier's idle level
-* Seven input fingers at one core unit match the input device's current density (43 units in 300 fingers).
-xrep arep arep vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.6 nf=7 ad=20.3 as=20.3 pd=72.03 ps=72.03 ; seven fingers of the input device
-xmrep arep vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; core unit
-
-* weighted sum, 0.45 of vraw, 0.15 of the replica, the rest to vss
-xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=897 ; 0.9 Mohm
-xrw_rep arep vsum vss sky130_fd_pr__res_high_po w=0.35 l=2630 ; 2.6 Mohm
-xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=1119 ; 1.1 Mohm
+* weighted sum, 0.25 of vraw, 0.16 of vdd, the rest to vss
+* The amplifier's output idles about 0.94 V under vdd at every corner, and Rpz carries that level
+* into stage 1, so vref takes 0.16 of vdd and gives up the matching offset from vraw's weight.
+xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=1677 ; 1.68 Mohm
+xrw_vdd vdd vsum vss sky130_fd_pr__res_high_po w=0.35 l=2630 ; 2.6 Mohm
+xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=713 ; 0.70 Mohm
 
 * reference filter, about 400 Hz
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
