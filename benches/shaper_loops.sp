@@ -102,7 +102,7 @@ xc15 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 2, complex pole pair with gain 2.2
 * Rd draws vref/Rd from node2, which lifts stage2 to about 2.9 vref at idle, so stage 2 can fall 0.95 V.
-xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wsource=220 wdrive=240 ccside=30 rzlen=5
+xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wtail=120 wpair=800 wload=800 wdegen=1.41 wsource=220 wdrive=240 ccside=42 rzlen=5 $ 120 uA input stage for noise, Cc doubled to hold the gain-bandwidth
 vprobe2 drive2 stage2 dc 0 ac {vac2}
 iprobe2 0 stage2 dc 0 ac {iac2}
 xra stage1 node2 vss sky130_fd_pr__res_high_po w=2 l=71.91 $ 12.9 kohm, Rb / 2.2

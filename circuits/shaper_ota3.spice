@@ -19,13 +19,13 @@ xcfb4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input stage
 * The NMOS load is degenerated because undegenerated it added as much noise as the input pair.
-xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 160 uA tail for input noise
-xmpa mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ widest finger, highest gm/Id
-xmpc first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches xmpa
-xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58 $ wide for low Vgs, keeps xmpa 100 mV out of triode
-xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=1 $ degeneration, 55 mV
-xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58 $ matches xmna
-xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=1 $ matches xrsa
+xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 100 uA, 60 uA of the old tail moved to OTA2 for its noise
+xmpa mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=625 l=1.5 ad=181.25 as=181.25 pd=1250.58 ps=1250.58 $ scaled with the tail, same gm/Id
+xmpc first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=625 l=1.5 ad=181.25 as=181.25 pd=1250.58 ps=1250.58 $ matches xmpa
+xmna mirror mirror sourcea vss sky130_fd_pr__nfet_01v8_lvt w=375 l=2 ad=108.75 as=108.75 pd=750.58 ps=750.58 $ wide for low Vgs, keeps xmpa 100 mV out of triode
+xrsa sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=2.27 $ degeneration, 55 mV
+xmnc first mirror sourcec vss sky130_fd_pr__nfet_01v8_lvt w=375 l=2 ad=108.75 as=108.75 pd=750.58 ps=750.58 $ matches xmna
+xrsc sourcec vss vss sky130_fd_pr__res_high_po w=0.69 l=2.27 $ matches xrsa
 
 * output stage
 xmnd out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ low Vgs keeps xmpc 100 mV out of triode
@@ -33,16 +33,12 @@ xmps out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58
 
 * Miller compensation
 xrz first zero vss sky130_fd_pr__res_high_po w=0.69 l=2.5 $ sets the loop crossing near 10 MHz
-xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 18 pF in all for 10 MHz at this gm
+xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in all for 10 MHz at this gm
 xcc2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc7 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc8 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc9 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc10 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 cw_first first vss 20f $ wire estimate
 cw_tail tail vss 30f $ wire estimate
