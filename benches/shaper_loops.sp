@@ -102,16 +102,17 @@ xc15 sum1 stage1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 2, complex pole pair with gain 2.2
 * Rd draws vref/Rd from node2, which lifts stage2 to about 2.9 vref at idle, so stage 2 can fall 0.95 V.
+* Keep Rc low and Cx and Cf large, because Rc's noise current integrates on Cf.
 xota2 vdd vss vref sum2 drive2 ib2 shaper_ota wtail=120 wpair=800 wload=800 wdegen=1.41 wsource=220 wdrive=240 ccside=42 rzlen=5 $ 120 uA input stage for noise, Cc doubled to hold the gain-bandwidth
 vprobe2 drive2 stage2 dc 0 ac {vac2}
 iprobe2 0 stage2 dc 0 ac {iac2}
 xra stage1 node2 vss sky130_fd_pr__res_high_po w=2 l=71.91 $ 12.9 kohm, Rb / 2.2
 xrb1 node2 rb vss sky130_fd_pr__res_high_po w=2 l=79.31 $ 2 x 14.1 kohm
 xrb2 rb stage2 vss sky130_fd_pr__res_high_po w=2 l=79.31
-xrc node2 sum2 vss sky130_fd_pr__res_high_po w=2 l=70.61 $ 12.6 kohm, low for noise, sets Q = 0.67 with Cx
+xrc node2 sum2 vss sky130_fd_pr__res_high_po w=2 l=33.03 $ 6.0 kohm, low for noise, sets Q = 0.69 with Cx
 xrd1 node2 rd vss sky130_fd_pr__res_high_po w=2 l=41.60 $ 2 x 7.5 kohm, Rb / 1.9 lifts stage 2 to 2.9 vref
 xrd2 rd vss vss sky130_fd_pr__res_high_po w=2 l=41.60
-xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 56 pF, sets Q with Rc and Rd
+xcx1 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 71 pF, sets Q with Rc and Rd, trimmed for OTA2's finite loop gain
 xcx2 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx3 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx4 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -142,17 +143,27 @@ xcx28 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx29 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx30 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcx31 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 5.0 pF, sets f0 = 490 kHz with Rb, Rc and Cx
-xcf2_2 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcx32 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx33 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx34 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx35 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx36 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx37 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx38 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcx39 node2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2_1 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88 $ 7.9 pF, sets f0 = 490 kHz with Rb, Rc and Cx
+xcf2_2 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
+xcf2_3 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
+xcf2_4 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
+xcf2_5 sum2 stage2 sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
 
 * stage 3, real pole with gain 1.4
 * Rt takes the level shift back out. Rt / R3in equals Rd / Rb and both currents scale with vref, so the baseline stays put.
 xota3 vdd vss vref sum3 probe3 ib3 shaper_ota3
 vprobe3 probe3 drive3 dc 0 ac {vac3}
 iprobe3 0 drive3 dc 0 ac {iac3}
-xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=2 l=69.87 $ 12.5 kohm, sets the full-scale peak
-xrt sum3 vss vss sky130_fd_pr__res_high_po w=2 l=36.87 $ 6.6 kohm, R3in Rd / Rb
+xr3in stage2 sum3 vss sky130_fd_pr__res_high_po w=2 l=69.86 $ 12.5 kohm, sets the full-scale peak
+xrt sum3 vss vss sky130_fd_pr__res_high_po w=2 l=36.86 $ 6.6 kohm, R3in Rd / Rb
 xr3 sum3 drive3 vss sky130_fd_pr__res_high_po w=2 l=100.64 $ 17.8 kohm, 0.36 us with C3
 xc31 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20 pF for kT/C noise
 xc32 sum3 drive3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
