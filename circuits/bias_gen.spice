@@ -36,12 +36,19 @@ xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* weighted sum, 0.25 of vraw, 0.16 of vdd, the rest to vss
-* The amplifier's output idles about 0.94 V under vdd at every corner, and Rpz carries that level
-* into stage 1, so vref takes 0.16 of vdd and gives up the matching offset from vraw's weight.
-xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=1677 ; 1.68 Mohm
-xrw_vdd vdd vsum vss sky130_fd_pr__res_high_po w=0.35 l=2630 ; 2.6 Mohm
-xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=713 ; 0.70 Mohm
+* replica of the input's level
+* Seven input fingers at one core unit match the input device's current density (43 units in 300 fingers).
+xrep arep arep vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.6 nf=7 ad=20.3 as=20.3 pd=72.03 ps=72.03 ; seven fingers of the input device
+xmrep arep vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; core unit
+
+* weighted sum, 0.36 of vraw, 0.08 of the replica, 0.08 of vdd, the rest to vss
+* The amplifier idles a fixed drop under vdd, and Rpz carries that level into stage 1. vref
+* follows it by half from the replica and half from vdd, which holds the baseline within about
+* 10 mV over the corners and keeps stage 3's top headroom at ss_low.
+xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=1167 ; 1.17 Mohm
+xrw_rep arep vsum vss sky130_fd_pr__res_high_po w=0.35 l=5260 ; 5.2 Mohm
+xrw_vdd vdd vsum vss sky130_fd_pr__res_high_po w=0.35 l=5260 ; 5.2 Mohm
+xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=872 ; 0.86 Mohm
 
 * reference filter, about 400 Hz
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so

@@ -136,7 +136,7 @@ xshift_c26 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshift_c27 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Compensation at node B
-xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 10 units of 1.818 pF, crossing near 2 MHz
+xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 units of 1.818 pF, crossing near 2 MHz
 xcc1 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -146,9 +146,10 @@ xcc6 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc7 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc8 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc9 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc10 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Add compensation in low gain
-xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 26 units, total grows 3.6 times with the feedback factor
+xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 25 units, total grows 3.3 times with the feedback factor
 xcc_extra1 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra2 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra3 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -173,7 +174,6 @@ xcc_extra21 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra22 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra23 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_extra24 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc_extra25 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc_sw comp_extra gain_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; switch on the ground side, full gate drive
 
 * Gain inverter
