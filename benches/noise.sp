@@ -57,8 +57,22 @@ wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 
-* peak for the 5 MeV charge
+* the same with no detector capacitance, for the slope of ENC against it
+alter cdet capacitance=1e-15
+op
+noise v(shaper_out) idet dec 20 100 100meg 1
+* the second noise run makes plots noise3 and noise4
+setplot noise3
+wrdata noise_spectrum_zero.txt onoise_spectrum
+
+* peak for the 5 MeV charge, with no detector capacitance and then at 75 pF
 save v(shaper_out)
+tran 2n 8u
+meas tran zero_base find v(shaper_out) at=1.98u
+meas tran zero_top max v(shaper_out) from=2u to=6u
+let zero_per_mev = (zero_top - zero_base) / 5
+echo "peak_per_mev_zero_v = $&zero_per_mev"
+alter cdet capacitance=75e-12
 tran 2n 8u
 meas tran noise_base find v(shaper_out) at=1.98u
 meas tran noise_top max v(shaper_out) from=2u to=6u

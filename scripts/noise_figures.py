@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from epihold.measure import ELECTRON, MeasureError, enc_electrons, read_table, run_figures  # noqa: E402
 
 CHARGE_PER_MEV = 44.5e-15
+DETECTOR_PF = 75.0
 
 # Instance paths of each listed contribution
 GROUPS = {
@@ -59,14 +60,29 @@ def read_totals(path):
     return overall, totals
 
 
+def gain_per_electron(log, name):
+    """Shaper peak per electron from the bench's printed peak per MeV."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"run.log holds no single {name}")
+    return float(found[0]) * ELECTRON / CHARGE_PER_MEV
+
+
+def enc_line(enc_at_detector, enc_at_zero, detector_pf=DETECTOR_PF):
+    """ENC as a line in the detector's capacitance: electrons at 0 pF and electrons per pF."""
+    if not enc_at_detector > enc_at_zero > 0:
+        raise MeasureError("enc_line: ENC must be positive and grow with the detector's capacitance")
+    return enc_at_zero, (enc_at_detector - enc_at_zero) / detector_pf
+
+
 def figures(folder):
     log = (folder / "run.log").read_text()
-    found = re.findall(r"^peak_per_mev_v\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise MeasureError("run.log holds no single peak_per_mev_v")
-    volts_per_electron = float(found[0]) * ELECTRON / CHARGE_PER_MEV
+    volts_per_electron = gain_per_electron(log, "peak_per_mev_v")
     freq, density = read_table(folder / "noise_spectrum.txt", 1)
     enc = enc_electrons(freq, density, volts_per_electron)
+    freq, density = read_table(folder / "noise_spectrum_zero.txt", 1)
+    enc_zero = enc_electrons(freq, density, gain_per_electron(log, "peak_per_mev_zero_v"))
+    enc_zero, slope = enc_line(enc, enc_zero)
     overall, totals = read_totals(folder / "noise_totals.txt")
     parts = leaves(totals)
     summed = math.sqrt(sum(value ** 2 for value in parts.values()))
@@ -75,6 +91,8 @@ def figures(folder):
     if abs(overall / volts_per_electron / enc - 1) > 0.02:
         raise MeasureError("ngspice's integral and the spectrum's disagree by more than 2%")
     print(f"enc_e = {enc:.2f}")
+    print(f"enc_zero_pf_e = {enc_zero:.2f}")
+    print(f"enc_slope_e_per_pf = {slope:.3f}")
     grouped = {}
     for name, value in parts.items():
         group = group_of(name)

@@ -50,3 +50,21 @@ def test_garbled_totals_fail(tmp_path):
     path.write_text("onoise_total = oops\n")
     with pytest.raises(ValueError):
         noise_figures.read_totals(path)
+
+
+def test_enc_line_from_two_points():
+    # 400 electrons at 0 pF and 1150 at 75 pF make 10 electrons per pF; swapped, they must fail
+    assert noise_figures.enc_line(1150.0, 400.0) == pytest.approx((400.0, 10.0))
+    with pytest.raises(MeasureError):
+        noise_figures.enc_line(400.0, 1150.0)
+    with pytest.raises(MeasureError):
+        noise_figures.enc_line(1150.0, 0.0)
+
+
+def test_gain_per_electron_needs_one_line():
+    log = "peak_per_mev_v = 0.0320\npeak_per_mev_zero_v = 0.0321\n"
+    assert noise_figures.gain_per_electron(log, "peak_per_mev_v") == pytest.approx(0.032 * 1.602176634e-19 / 44.5e-15, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise_figures.gain_per_electron("peak_per_mev_v = 0.03\npeak_per_mev_v = 0.03\n", "peak_per_mev_v")
+    with pytest.raises(MeasureError):
+        noise_figures.gain_per_electron("nothing here\n", "peak_per_mev_zero_v")
