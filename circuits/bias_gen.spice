@@ -46,15 +46,18 @@ xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=897 ; 0.9 Mohm
 xrw_rep arep vsum vss sky130_fd_pr__res_high_po w=0.35 l=2630 ; 2.6 Mohm
 xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=1119 ; 1.1 Mohm
 
-* reference filter, about 400 Hz
+* reference filter, about 130 Hz
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
 * the core's noise must be gone well below the shaping band. vref feeds only gates, so the
-* 10 Mohm drops nothing.
-xrf0 vsum vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; four of 2.5 Mohm with 40 pF
-xrf1 vref_1 vref_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xrf2 vref_2 vref_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xrf3 vref_3 vref vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 22 units, about 40 pF
+* 5 Mohm drops nothing.
+* The capacitor is sized for supply steps rather than for the corner. The copy network on stage
+* 1's reference returns about 40 fC per millivolt of a step on vdd_input into vref, and the
+* shaper's baseline follows vref. One 2 Mohm section would have kept the 400 us time constant,
+* but it gave up to 32 electrons more bias noise at fast_hot and at slow_cold with 70 C, so vref
+* now settles after power-up with a time constant of 1.2 ms.
+xrf0 vsum vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; two of 2.5 Mohm with 240 pF, 1.2 ms
+xrf1 vref_1 vref vss sky130_fd_pr__res_high_po w=0.35 l=2500
+xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 132 units, about 240 pF
 xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -76,6 +79,116 @@ xcf18 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf19 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf20 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf21 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf22 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf23 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf24 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf25 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf26 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf27 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf28 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf29 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf30 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf31 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf32 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf33 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf34 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf35 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf36 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf37 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf38 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf39 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf40 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf41 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf42 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf43 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf44 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf45 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf46 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf47 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf48 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf49 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf50 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf51 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf52 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf53 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf54 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf55 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf56 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf57 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf58 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf59 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf60 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf61 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf62 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf63 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf64 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf65 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf66 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf67 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf68 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf69 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf70 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf71 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf72 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf73 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf74 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf75 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf76 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf77 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf78 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf79 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf80 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf81 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf82 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf83 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf84 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf85 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf86 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf87 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf88 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf89 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf90 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf91 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf92 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf93 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf94 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf95 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf96 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf97 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf98 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf99 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf100 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf101 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf102 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf103 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf104 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf105 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf106 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf107 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf108 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf109 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf110 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf111 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf112 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf113 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf114 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf115 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf116 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf117 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf118 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf119 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf120 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf121 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf122 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf123 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf124 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf125 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf126 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf127 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf128 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf129 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf130 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf131 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_vp vp vss 30f
 cw_vn vn vss 30f
 

@@ -136,16 +136,19 @@ xshift_c26 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshift_c27 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Compensation at node B
-xcc0 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 10 units of 1.818 pF, crossing near 2 MHz
-xcc1 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc3 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc4 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc5 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc6 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc7 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc8 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc9 node_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The capacitors return to vdd_input, so that node B and the follower carry out along with a step
+* on vdd_input at once, as the input does through the detector, instead of after the loop's
+* delay of about 85 ns. Both pins are AC ground to the loop, so its margin is unchanged.
+xcc0 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 10 units of 1.818 pF, crossing near 2 MHz
+xcc1 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc5 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc6 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc7 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc8 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc9 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Add compensation in low gain
 xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 26 units, total grows 3.6 times with the feedback factor
@@ -264,16 +267,19 @@ xpcas_c5 pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xncas_src ncas_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 5 uA
 xncas_diode ncas_raw ncas_raw ncas_shift vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode density
 xncas_shift ncas_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=190 ; sets the fold node
+* The filter capacitors return to vdd_input, so that the fold node, which follows this gate,
+* follows vdd_input above 2 kHz. The input device then keeps its source-drain voltage through a
+* step on vdd_input, and its drain-gate overlap puts no charge on the input.
 xncas_r0 ncas_raw ncas_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 5 Mohm with 14 pF, the fold node follows this gate
 xncas_r1 ncas_1 ncas vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xncas_c0 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 8 MIM units, 14 pF
-xncas_c1 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c2 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c4 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c5 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c6 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xncas_c7 ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c0 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 8 MIM units, 14 pF
+xncas_c1 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c2 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c3 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c4 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c5 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c6 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xncas_c7 ncas vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Bias the follower sink
 xfref_src fref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 5 uA
