@@ -139,7 +139,7 @@ xshift_c27 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The capacitors return to vdd_input, so that node B and the follower carry out along with a step
 * on vdd_input at once, as the input does through the detector, instead of after the loop's
 * delay of about 85 ns. Both pins are AC ground to the loop, so its margin is unchanged.
-xcc0 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 units of 1.818 pF, crossing near 2 MHz
+xcc0 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 10.5 units of 1.818 pF, crossing near 2 MHz
 xcc1 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -149,7 +149,7 @@ xcc6 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc7 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc8 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc9 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc10 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc10 node_b vdd_input sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; half unit, 0.92 pF
 
 * Add compensation in low gain
 xcc_extra0 node_b comp_extra sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 25 units, total grows 3.3 times with the feedback factor
