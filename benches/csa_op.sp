@@ -16,7 +16,9 @@ cpz out pz 30p
 rpz out pz 667k
 vpz pz 0 0.5
 
-xcsa vdd 0 vdd_input in out gain ib csa
+* the amplifier's vdd through a source of its own, to read its current
+vcsa_vdd vdd vdd_csa 0
+xcsa vdd_csa 0 vdd_input in out gain ib csa
 
 .nodeset v(in)=0.8 v(out)=0.8
 
@@ -33,6 +35,12 @@ let fold_sink = abs(@m.xcsa.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.x
 let sinks = (pcas_sink + pref_sink - abs(pcas_sink - pref_sink)) / 2
 let bias_current_ua = 1e6 * @m.xcsa.xpref_sink.msky130_fd_pr__nfet_01v8[id]
 
+* amplifier's own supply currents, without the bias generator and its loads
+let csa_vdd_ua = 1e6 * i(vcsa_vdd)
+let csa_input_ua = -1e6 * i(vsupply_input)
+let idle_out_v = v(out)
+let idle_in_v = v(in)
+
 * report figures
 echo "pcas_sink_margin_v = $&pcas_sink"
 echo "pref_sink_margin_v = $&pref_sink"
@@ -41,5 +49,9 @@ echo "load_margin_v = $&load"
 echo "cascode_p_margin_v = $&cascode_p"
 echo "fold_sink_margin_v = $&fold_sink"
 echo "pref_current_ua = $&bias_current_ua"
+echo "csa_vdd_ua = $&csa_vdd_ua"
+echo "csa_input_ua = $&csa_input_ua"
+echo "idle_out_v = $&idle_out_v"
+echo "idle_in_v = $&idle_in_v"
 .endc
 .end

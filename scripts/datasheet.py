@@ -583,6 +583,37 @@ def open_rows(lines):
     return out
 
 
+def read_enc_line(path):
+    """ENC with no detector capacitance and its slope per pF, as the noise bench's script printed them."""
+    text = Path(path).read_text()
+    values = []
+    for name in ("enc_zero_pf_e", "enc_slope_e_per_pf"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: no single {name}")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is not a number") from None
+    return tuple(values)
+
+
+def enc_line_table(lines, run, source):
+    """Rows of ENC as a line in the detector's capacitance, from the noise bench at each corner."""
+    if not lines:
+        raise DatasheetError("no ENC line from the noise bench")
+    corners = list(lines)
+    zeros = [lines[corner][0] for corner in corners]
+    slopes = [lines[corner][1] for corner in corners]
+    typical = lines.get("typical", lines[corners[0]])
+    return [
+        f"| ENC with no detector capacitance, high gain | {number(min(zeros))} | {number(typical[0])} | "
+        f"{number(max(zeros))} | e | {source} | `{run}` |",
+        f"| ENC growth with detector capacitance, from 0 and 75 pF | {number(min(slopes))} | {number(typical[1])} | "
+        f"{number(max(slopes))} | e/pF | {source} | `{run}` |",
+    ]
+
+
 def model_lines(transfer, enc_cdet):
     """Characteristics taken from the model's records."""
     out = []
@@ -696,6 +727,7 @@ def main(argv=None):
 
     # Read the waveforms and logs
     pulses, spectra, held, pulse_runs, noise_runs, linearity_runs = {}, {}, {}, set(), set(), set()
+    enc_lines = {}
     cells = {"pulse": [], "noise": []}
     for corner in corners:
         if main_config is None:
@@ -714,6 +746,9 @@ def main(argv=None):
             if spectrum is not None:
                 spectra[corner] = spectrum
                 noise_runs.add(found[1])
+            enc_line = attempt(f"read the ENC line at {corner}", read_enc_line, found[0] / "post.log")
+            if enc_line is not None:
+                enc_lines[corner] = enc_line
                 cells["noise"].append(attempt(f"read the cells of noise at {corner}", cells_of, found[0] / "cells.spice"))
         found = attempt(f"find linearity at {corner}", main_config.bench, "linearity", corner)
         if found:
@@ -776,6 +811,7 @@ def main(argv=None):
     model_rows = model_lines(model["transfer"], model["enc_cdet"])
     every = [line for name in CONFIGS for line in tables[name]]
     body = characteristics_table(every) + [""] + model_table(model_rows, model["transfer"], model["enc_cdet"])
+    body += enc_line_table(enc_lines, ", ".join(sorted(noise_runs)), source_of([found for found in cells["noise"] if found]))
     unmet = open_rows(every)
     if unmet:
         body += ["", "These rows are not met or were not run:", ""] + unmet

@@ -120,3 +120,29 @@ def test_sequencer_trace_shows_one_event(tmp_path):
     phases = [(name, length) for name, _, length in datasheet.phases_of(trace["state"])]
     assert phases[1:-1] == [("open", 1), ("track", 48), ("open", 1), ("read", 40), ("open", 1), ("reset", 8)]
     assert phases[0][0] == phases[-1][0] == "idle"
+
+
+def test_enc_line_is_read(tmp_path):
+    print("reading the ENC line from a noise post.log, then a garbled and a missing one")
+    path = tmp_path / "post.log"
+    path.write_text("enc_e = 1300.00\nenc_zero_pf_e = 1008.30\nenc_slope_e_per_pf = 3.838\n")
+    assert datasheet.read_enc_line(path) == (1008.3, 3.838)
+    path.write_text("enc_e = 1300.00\nenc_zero_pf_e = oops\nenc_slope_e_per_pf = 3.838\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_enc_line(path)
+    path.write_text("enc_e = 1300.00\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_enc_line(path)
+
+
+def test_enc_line_rows_take_least_and_greatest():
+    print("summarizing ENC lines given in both orders")
+    lines = {"typical": (1008.0, 3.8), "slow_cold": (950.0, 3.5), "fast_hot": (1050.0, 4.1)}
+    rows = datasheet.enc_line_table(lines, "signoff run signoff/epihold.toml", "schematic")
+    assert "| 950 | 1008 | 1050 | e |" in rows[0]
+    assert "| 3.50 | 3.80 | 4.10 | e/pF |" in rows[1]
+    reversed_rows = datasheet.enc_line_table(dict(reversed(list(lines.items()))), "run", "schematic")
+    assert rows[0].split("|")[2:5] == reversed_rows[0].split("|")[2:5]
+    assert rows[1].split("|")[2:5] == reversed_rows[1].split("|")[2:5]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.enc_line_table({}, "run", "schematic")
