@@ -23,9 +23,9 @@ xcsa vdd 0 vdd_input in out gain ib csa
 .param ramp=10u
 
 .control
-save v(out) i(vdd) i(vdd_input)
-echo running the supply ramp, 6 ms
-tran 100n 6m 0 1u uic
-wrdata powerup.txt v(out) i(vdd) i(vdd_input)
+save v(out) i(vdd) i(vdd_input) v(vref)
+echo running the supply ramp, 14 ms
+tran 100n 14m 0 1u uic
+wrdata powerup.txt v(out) i(vdd) i(vdd_input) v(vref)
 .endc
 .end

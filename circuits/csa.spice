@@ -57,10 +57,11 @@ xrf_sw_p rf_extra gain shifted vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 * Rf returns to the shifted node, which sits Rshift Ishift below out. The shift places out's idle
 * level near the top of its range, where the cascode still keeps about 80 mV beyond saturation,
 * while in stays one source-gate drop below vdd_input, so the signal has the whole range below.
+* The shift only lifts out. Where the input's level is already above that point (fast_hot),
+* out idles at the input's level, because node B's floor over the fold node is the nearer limit.
 xshift out shifted vss sky130_fd_pr__res_high_po w=2 l=123.9 ; 21.9 kohm, a quarter of the copy and Rmargin, since the copy current also flows in Rmargin
 xshift_sink shifted shift_gate shift_src vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 ad=18.56 as=18.56 pd=132.58 ps=132.58 ; 32 copy units, up to about 10 uA
 xshift_deg shift_src vss vss sky130_fd_pr__res_high_po w=11.2 l=200 ; 32 copy resistors in parallel
-xshift_source shifted pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger, lets the shift go 35 mV negative
 
 * Replicate the top of the output's range
 * A load finger feeds two cascode fingers whose drain is grounded, so top_src copies the load's
@@ -80,11 +81,10 @@ xin_copy_deg in_copy_src vss vss sky130_fd_pr__res_high_po w=0.35 l=254 ; same d
 
 * Copy the shift between the two levels
 * The amplifier sets the copy's current so that top less the copy's drop lands on the input's
-* level. The main sink and source carry 4 times those currents through a resistor 4 times smaller.
+* level. The main sink carries 4 times that current through a resistor 4 times smaller.
 xshift_copy top shift_copy vss sky130_fd_pr__res_high_po w=2 l=339.2 ; 4 times Rshift
 xshift_copy_sink shift_copy shift_control shift_copy_src vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 8 copy units
 xshift_copy_deg shift_copy_src vss vss sky130_fd_pr__res_high_po w=2.8 l=200 ; 8 copy resistors in parallel
-xshift_copy_source shift_copy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a quarter of the main source
 xshift_tail shift_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger, about 2.3 uA
 xshift_pair_copy shift_mirror shift_copy shift_tail shift_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for the low input level at slow_cold
 xshift_pair_in shift_control in_copy shift_tail shift_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -34,14 +34,16 @@ def settled_within(time, value, start, band, final_span=FINAL_SPAN):
 
 def figures(folder):
     print("reading powerup.txt")
-    time, output, supply, input_supply = read_table(folder / "powerup.txt", 3)
+    time, output, supply, input_supply, reference = read_table(folder / "powerup.txt", 4)
     output_ms = settled_within(time, output, RAMP, OUTPUT_BAND) * 1e3
+    reference_ms = settled_within(time, reference, RAMP, OUTPUT_BAND) * 1e3
     supply_ms = settle_time(time, supply, RAMP, CURRENT_TOLERANCE, FINAL_SPAN) * 1e3
     input_ms = settle_time(time, input_supply, RAMP, CURRENT_TOLERANCE, FINAL_SPAN) * 1e3
     print(f"output_settle_ms = {output_ms:.4f}")
     print(f"supply_settle_ms = {supply_ms:.4f}")
     print(f"input_settle_ms = {input_ms:.4f}")
-    print(f"full_function_ms = {max(output_ms, supply_ms, input_ms):.4f}")
+    print(f"vref_settle_ms = {reference_ms:.4f}")
+    print(f"full_function_ms = {max(output_ms, supply_ms, input_ms, reference_ms):.4f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,9 @@ epihold is one linear readout channel of a 16-channel silicon-strip detector chi
 
 The peak detector stores its own offset with the peak. In track, the OTA's output current drives a diode-connected PMOS through a common-gate buffer, and the diode is mirrored onto the hold capacitor CH, so CH is the loop's only integrator and CH settles at the input peak less the OTA offset. An inverted copy of the diode current drives a small capacitor onto CH, which gives the loop a zero that follows the diode pole down to the smallest event's current. In read, the input is switched off and the OTA follows CH, which adds the same offset back. As reset ends, CH is stepped about 23 mV below the input, so track always starts by charging and the offset is stored whatever its sign.
 
-The input device's source and well are a pin of their own, `vdd_input`, which is also the detector's AC return. The amplifier's output follows `vdd_input`, so stage 1 of the shaper takes it differentially: its positive input sits on copies of the pole-zero and feedback networks fed from `vdd_input`, and a step common to both inputs cancels there.
+The input device's source and well are a pin of their own, `vdd_input`, which is also the detector's AC return. The amplifier's output follows `vdd_input`, so stage 1 of the shaper takes it differentially: its positive input sits on copies of the pole-zero and feedback networks fed from `vdd_input`, and a step common to both inputs cancels there. The amplifier's node-B compensation and its NMOS cascode's gate filter also return to `vdd_input`, so its output follows a step on that pin at once rather than after the loop's delay.
+
+The amplifier's output idles near the top of its range, because a positive charge drives it down. Rf returns to a node that sits a small, set voltage below `out`, and a copy loop sets that voltage from replicas of the input device and of the output stage, so `out` idles where the PMOS cascode keeps about 80 mV beyond saturation, about 0.94 V under vdd at every corner, while `in` stays one source-gate drop below `vdd_input`. The parked plate of the low-gain capacitor and the low-gain Rf return to the same node, at the input's DC level, so a change of gain leaves no charge on the input.
 
 ## Results
 
@@ -85,8 +87,8 @@ The analog level `channel` has the ports vdd, vss, vdd_input, in, out, gain, tra
 
 | Cell | File | Function |
 |---|---|---|
-| bias_gen | `circuits/bias_gen.spice` | beta multiplier on res_high_po with start-up, five 10 uA outputs, and vref from a PTAT branch and a replica of the amplifier's idle level (0.43, 0.46 and 0.49 V at slow_cold, typical and fast_hot) |
-| csa | `circuits/csa.spice` | charge amplifier, Cf 3.7 or 14.8 pF, Rf Cf = 20 us |
+| bias_gen | `circuits/bias_gen.spice` | beta multiplier on res_high_po with start-up, five 10 uA outputs, and vref from a PTAT branch, a replica of the input's level and vdd (0.44, 0.46 and 0.49 V at slow_cold, typical and fast_hot), filtered on 240 pF |
+| csa | `circuits/csa.spice` | charge amplifier, Cf 3.7 or 14.8 pF, Rf Cf = 20 us, output idle level set by a copy loop |
 | shaper_ota, shaper_ota3 | `circuits/shaper_ota.spice`, `circuits/shaper_ota3.spice` | two-stage Miller OTAs of the shaper |
 | shaper | `circuits/shaper.spice` | level above the OTAs: pole-zero network, differential stage 1 and two more stages |
 | peak_detector | `circuits/peak_detector.spice`, `layout/peak_detector.tcl` | two-phase peak detector, one flat cell, drawn and extracted |

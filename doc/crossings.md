@@ -6,82 +6,80 @@ its layout, every other block as its schematic. Do not edit by hand.
 
 | Bench | Crossing | Result | Rows as printed | Command |
 |---|---|---|---|---|
-| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 76.2741 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 76.274 to 78.771 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | slow_cold at 70 C | met | stability_csa met: 75.0226 deg (at least 45) at slow_cold temp=70.0; 2 values from 75.023 to 81.002 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
-| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 74.8152 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 74.815 to 78.651 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | fast_hot at -20 C | met | stability_csa met: 75.6864 deg (at least 45) at fast_hot temp=-20.0; 2 values from 75.686 to 77.922 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
-| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 75.6966 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 75.697 to 77.878 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_loop | typical at 1.7 V | met | stability_csa met: 75.7549 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 75.755 to 78.688 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | typical at 1.9 V | met | stability_csa met: 75.6206 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 75.621 to 78.892 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | ss_low | met | stability_csa met: 76.1764 deg (at least 45) at ss_low; 2 values from 76.176 to 78.51 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
-| csa_loop | ff_high | met | stability_csa met: 74.8389 deg (at least 45) at ff_high; 2 values from 74.839 to 78.6 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
-| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.15442 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.176627 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
-| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183438 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160838 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
-| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.145473 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.16571 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.182021 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140063 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
-| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190466 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
-| supply_step | slow_cold at 1.9 V | missed | supply_rejection missed: 4656.53 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 4909.37 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
-| supply_step | fast_hot at 1.7 V | missed | supply_rejection missed: 4611.43 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | fast_hot at -20 C | missed | supply_rejection missed: 3877.12 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
-| supply_step | fast_hot at 1.7 V and -20 C | missed | supply_rejection missed: 3979.59 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| supply_step | typical at 1.7 V | missed | supply_rejection missed: 4242.71 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | typical at 1.9 V | missed | supply_rejection missed: 4167.64 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | ss_low | missed | supply_rejection missed: 4028.75 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
-| supply_step | ff_high | missed | supply_rejection missed: 4401.14 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
-| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5114 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.4974 to 1.5114; return_to_baseline met: 0.0448 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0429 to 0.0448; shaper_headroom met: 246.9 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 246.9 to 247 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5554 to 1.5574; return_to_baseline met: 0.0975 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0621 to 0.0975; shaper_headroom met: 123.8 mV (at least 100) at slow_cold temp=70.0; 2 values from 123.8 to 124.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
-| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9534 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.9534 to 0.9594; return_to_baseline met: 0.6646 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.1869 to 0.6646; shaper_headroom met: 120.3 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 120.3 to 122.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | fast_hot at -20 C | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9134 to 0.9214; return_to_baseline met: 0.007 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0014 to 0.007; shaper_headroom met: 230.8 mV (at least 100) at fast_hot temp=-20.0; 2 values from 230.8 to 235.3 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
-| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9252 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9252 to 0.9334; return_to_baseline met: 0.1087 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0252 to 0.1087; shaper_headroom met: 138.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 138.6 to 140.2 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| pulse | typical at 1.7 V | met | peaking_time met: 1.2194 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2194 to 1.2254; return_to_baseline met: 0.0839 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0262 to 0.0839; shaper_headroom met: 187.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 187.8 to 190.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | typical at 1.9 V | met | peaking_time met: 1.2074 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2074 to 1.2134; return_to_baseline met: 0.0188 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.0093 to 0.0188; shaper_headroom met: 243.1 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.1 to 243.2 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | ss_low | met | peaking_time met: 0.9111 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9111 to 0.9193; return_to_baseline met: 0.0203 % (at most 1) at ss_low; 2 values from 0.0027 to 0.0203; shaper_headroom met: 105.7 mV (at least 100) at ss_low; 2 values from 105.7 to 106.9 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
-| pulse | ff_high | met | peaking_time met: 1.5834 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5774 to 1.5834; return_to_baseline met: 0.3314 % (at most 1) at ff_high; 2 values from 0.128 to 0.3314; shaper_headroom met: 114.7 mV (at least 100) at ff_high; 2 values from 114.7 to 116.9 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
-| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.292 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 3 values from 86.292 to 123.87 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.1974 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.197 to 124.66 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6044 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 3 values from 70.604 to 118.06 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.4478 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.448 to 121.49 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
-| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.713 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 3 values from 74.713 to 121.22 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.211 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 3 values from 77.211 to 123.96 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8305 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 3 values from 77.831 to 123.97 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| shaper_loops | ss_low | met | stability_shaper met: 75.0077 deg (at least 45) at ss_low; 3 values from 75.008 to 120.55 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
-| shaper_loops | ff_high | met | stability_shaper met: 80.1921 deg (at least 45) at ff_high; 3 values from 80.192 to 125.27 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
-| noise | slow_cold at 1.9 V | met | noise met: 1273.82 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1273.82 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | slow_cold at 70 C | met | noise met: 1490.84 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1490.84 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
-| noise | fast_hot at 1.7 V | met | noise met: 1456.8 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1456.8 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | fast_hot at -20 C | met | noise met: 1233.2 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1233.2 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
-| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1246.46 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1246.46 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| noise | typical at 1.7 V | met | noise met: 1374.79 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1374.79 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | typical at 1.9 V | met | noise met: 1361.4 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1361.4 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | ss_low | met | noise met: 1242.91 e- (at most 1500) at ss_low; noise_stretch missed: 1242.91 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
-| noise | ff_high | met | noise met: 1493.02 e- (at most 1500) at ff_high; noise_stretch missed: 1493.02 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
-| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5274 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5134 to 1.5274; return_to_baseline met: 0.0494 % (at most 1) at slow_cold; 2 values from 0.0439 to 0.0494; shaper_headroom met: 238.1 mV (at least 100) at slow_cold; baseline over samples: 0.3597 to 0.4097 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
-| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9454 to 0.9474; return_to_baseline met: 0.0877 % (at most 1) at fast_hot; 2 values from 0.0182 to 0.0877; shaper_headroom met: 149 mV (at least 100) at fast_hot; 2 values from 149 to 151.8; baseline over samples: 0.3545 to 0.4220 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
 | startup | slow_cold at 1.9 V | met | startup_current met: 7.3048 uA (at least 5, at most 20) at slow_cold vdd=1.9; startup_time met: 0.135 us (at most 20) at slow_cold vdd=1.9; 2 values from 0 to 0.135 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at vdd=1.9 --samples 0` |
 | startup | slow_cold at 70 C | met | startup_current met: 8.9681 uA (at least 5, at most 20) at slow_cold temp=70.0; startup_time met: 0.155 us (at most 20) at slow_cold temp=70.0; 2 values from 0 to 0.155 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at temp=70 --samples 0` |
 | startup | fast_hot at 1.7 V | met | startup_current met: 12.3193 uA (at least 5, at most 20) at fast_hot vdd=1.7; startup_time met: 0.085 us (at most 20) at fast_hot vdd=1.7; 2 values from 0 to 0.085 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --samples 0` |
 | startup | fast_hot at -20 C | met | startup_current met: 10.0519 uA (at least 5, at most 20) at fast_hot temp=-20.0; startup_time met: 0.085 us (at most 20) at fast_hot temp=-20.0; 2 values from 0 to 0.085 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at temp=-20 --samples 0` |
-| startup | fast_hot at 1.7 V and -20 C | met | startup_current met: 9.7412 uA (at least 5, at most 20) at fast_hot temp=-20.0 vdd=1.7; startup_time met: 0.2128 us (at most 20) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0 to 0.2128 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| startup | fast_hot at 1.7 V and -20 C | met | startup_current met: 9.7412 uA (at least 5, at most 20) at fast_hot temp=-20.0 vdd=1.7; startup_time met: 0.2127 us (at most 20) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0 to 0.2127 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
 | startup | typical at 1.7 V | met | startup_current met: 9.2996 uA (at least 5, at most 20) at typical vdd=1.7; startup_time met: 0.1718 us (at most 20) at typical vdd=1.7; 2 values from 0 to 0.1718 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.7 --samples 0` |
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
-| startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
-| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2319, error_large_mv=-1.722, error_top_mv=-3.565, error_mv=3.565, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.681, lag_top_mv=-3.715, read_step_none_mv=0.3125, read_step_small_mv=0.499, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.71 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39054, out_small=0.39822, out_large=1.3103, out_top=1.4023, hold_none=0.39018, hold_small=0.39784, hold_large=1.3083, hold_top=1.4004, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015657, bias=1.0052e-05, error_none_mv=0.5355, error_small_mv=0.2246, error_large_mv=-1.044, error_top_mv=-1.194, error_mv=1.194, lag_none_mv=0.1774, lag_small_mv=-0.1635, lag_large_mv=-3.012, lag_top_mv=-3.077, read_step_none_mv=0.3581, read_step_small_mv=0.3881, read_step_large_mv=1.968, read_step_top_mv=1.883, lag_mv= | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
-| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39081, out_small=0.39848, out_large=1.3102, out_top=1.4016, hold_none=0.3904, hold_small=0.39807, hold_large=1.3085, hold_top=1.4002, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014825, bias=9.7412e-06, error_none_mv=0.8076, error_small_mv=0.4826, error_large_mv=-1.147, error_top_mv=-1.922, error_mv=1.922, lag_none_mv=0.4031, lag_small_mv=0.0745, lag_large_mv=-2.865, lag_top_mv=-3.236, read_step_none_mv=0.4045, read_step_small_mv=0.4081, read_step_large_mv=1.718, read_step_top_mv=1.314, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39073, out_small=0.39847, out_large=1.209, out_top=1.2908, hold_none=0.39033, hold_small=0.39809, hold_large=1.2074, hold_top=1.2893, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014299, bias=9.2996e-06, error_none_mv=0.7283, error_small_mv=0.4676, error_large_mv=-0.952, error_top_mv=-1.181, error_mv=1.181, lag_none_mv=0.3339, lag_small_mv=0.0925, lag_large_mv=-2.624, lag_top_mv=-2.684, read_step_none_mv=0.3944, read_step_small_mv=0.3751, read_step_large_mv=1.672, read_step_top_mv=1.503, lag_mv=-2.684, r | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
-| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39053, out_small=0.39827, out_large=1.209, out_top=1.291, hold_none=0.39015, hold_small=0.3979, hold_large=1.2072, hold_top=1.2892, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014997, bias=9.5559e-06, error_none_mv=0.5259, error_small_mv=0.2697, error_large_mv=-0.97, error_top_mv=-1.072, error_mv=1.072, lag_none_mv=0.1535, lag_small_mv=-0.0956, lag_large_mv=-2.769, lag_top_mv=-2.827, read_step_none_mv=0.3724, read_step_small_mv=0.3653, read_step_large_mv=1.799, read_step_top_mv=1.755, lag_mv=-2.827, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
-| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39123, out_small=0.3991, out_large=1.3107, out_top=1.402, hold_none=0.39079, hold_small=0.39869, hold_large=1.3089, hold_top=1.4008, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014972, bias=9.8798e-06, error_none_mv=1.2324, error_small_mv=1.1015, error_large_mv=-0.633, error_top_mv=-1.437, error_mv=1.437, lag_none_mv=0.7904, lag_small_mv=0.6923, lag_large_mv=-2.486, lag_top_mv=-2.691, read_step_none_mv=0.442, read_step_small_mv=0.4092, read_step_large_mv=1.853, read_step_top_mv=1.254, lag_mv=-2.691, read_step_ | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
-| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39018, out_small=0.39782, out_large=1.124, out_top=1.1978, hold_none=0.3902, hold_small=0.39758, hold_large=1.1224, hold_top=1.1963, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.0001377, bias=8.8465e-06, error_none_mv=0.1799, error_small_mv=-0.1754, error_large_mv=-1.408, error_top_mv=-1.513, error_mv=1.513, lag_none_mv=0.2036, lag_small_mv=-0.4228, lag_large_mv=-3.049, lag_top_mv=-3.094, read_step_none_mv=-0.0237, read_step_small_mv=0.2474, read_step_large_mv=1.641, read_step_top_mv=1.581, lag_mv=-3.094, read_ | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
+| startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1042 us (at most 20) at ff_high; 2 values from 0 to 0.1042 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
+| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 74.4261 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 74.426 to 78.349 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | slow_cold at 70 C | met | stability_csa met: 71.7072 deg (at least 45) at slow_cold temp=70.0; 2 values from 71.707 to 77.85 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
+| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 72.3401 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 72.34 to 77.438 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | fast_hot at -20 C | met | stability_csa met: 74.111 deg (at least 45) at fast_hot temp=-20.0; 2 values from 74.111 to 77.869 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
+| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 74.2854 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 74.285 to 77.981 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_loop | typical at 1.7 V | met | stability_csa met: 73.6366 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 73.637 to 77.97 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | typical at 1.9 V | met | stability_csa met: 73.3125 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 73.312 to 77.885 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | ss_low | met | stability_csa met: 74.5742 deg (at least 45) at ss_low; 2 values from 74.574 to 78.473 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
+| csa_loop | ff_high | met | stability_csa met: 72.1989 deg (at least 45) at ff_high; 2 values from 72.199 to 77.226 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
+| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.153727 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.182366 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
+| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183485 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160212 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
+| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.144785 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.165309 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.181887 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.139412 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
+| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190583 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
+| supply_step | slow_cold at 1.9 V | met | supply_rejection met: 1108.9 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | slow_cold at 70 C | met | supply_rejection met: 1196.26 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
+| supply_step | fast_hot at 1.7 V | met | supply_rejection met: 1197.63 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | fast_hot at -20 C | met | supply_rejection met: 1071.53 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
+| supply_step | fast_hot at 1.7 V and -20 C | met | supply_rejection met: 1218.45 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| supply_step | typical at 1.7 V | met | supply_rejection met: 1133.87 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | typical at 1.9 V | met | supply_rejection met: 998.425 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | ss_low | met | supply_rejection met: 1376.72 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
+| supply_step | ff_high | met | supply_rejection met: 964.362 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
+| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5094 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.5014 to 1.5094; return_to_baseline met: 0.078 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0732 to 0.078; shaper_headroom met: 245.7 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 245.7 to 245.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | slow_cold at 70 C | met | peaking_time met: 1.5554 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5554; return_to_baseline met: 0.1971 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0905 to 0.1971; shaper_headroom met: 140.5 mV (at least 100) at slow_cold temp=70.0; 2 values from 140.5 to 142.7 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
+| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9574 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; return_to_baseline met: 0.701 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.2136 to 0.701; shaper_headroom met: 118.8 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 118.8 to 119.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | fast_hot at -20 C | met | peaking_time met: 0.9174 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9174 to 0.9214; return_to_baseline met: 0.0377 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0298 to 0.0377; shaper_headroom met: 222.6 mV (at least 100) at fast_hot temp=-20.0; 2 values from 222.6 to 223.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
+| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9274 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9274 to 0.9314; return_to_baseline met: 0.0464 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0346 to 0.0464; shaper_headroom met: 123.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 123.6 to 125.6 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| pulse | typical at 1.7 V | met | peaking_time met: 1.2214 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2214 to 1.2242; return_to_baseline met: 0.0726 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0429 to 0.0726; shaper_headroom met: 169.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 169.8 to 171.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | typical at 1.9 V | met | peaking_time met: 1.2094 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2094 to 1.2114; return_to_baseline met: 0.0417 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.032 to 0.0417; shaper_headroom met: 243.6 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.6 to 243.7 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | ss_low | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9134 to 0.9174; return_to_baseline met: 0.0392 % (at most 1) at ss_low; 2 values from 0.0299 to 0.0392; shaper_headroom met: 108.4 mV (at least 100) at ss_low; 2 values from 108.4 to 114.4 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
+| pulse | ff_high | met | peaking_time met: 1.5814 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5794 to 1.5814; return_to_baseline met: 0.3913 % (at most 1) at ff_high; 2 values from 0.1608 to 0.3913; shaper_headroom met: 114.8 mV (at least 100) at ff_high; 2 values from 114.8 to 116.2 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
+| shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.3011 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 3 values from 86.301 to 132.13 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.209 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.209 to 130.49 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6249 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 3 values from 70.625 to 124.4 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| shaper_loops | fast_hot at -20 C | met | stability_shaper met: 75.463 deg (at least 45) at fast_hot temp=-20.0; 3 values from 75.463 to 123.36 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at temp=-20 --samples 0` |
+| shaper_loops | fast_hot at 1.7 V and -20 C | met | stability_shaper met: 74.7288 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 3 values from 74.729 to 123.37 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| shaper_loops | typical at 1.7 V | met | stability_shaper met: 77.2242 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 3 values from 77.224 to 127.85 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8432 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 3 values from 77.843 to 127.98 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| shaper_loops | ss_low | met | stability_shaper met: 75.0269 deg (at least 45) at ss_low; 3 values from 75.027 to 122.73 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
+| shaper_loops | ff_high | met | stability_shaper met: 80.2007 deg (at least 45) at ff_high; 3 values from 80.201 to 130.87 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
+| noise | slow_cold at 1.9 V | met | noise met: 1202.17 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1202.17 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | slow_cold at 70 C | met | noise met: 1399.95 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1399.95 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
+| noise | fast_hot at 1.7 V | met | noise met: 1387.25 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1387.25 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | fast_hot at -20 C | met | noise met: 1175.27 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1175.27 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
+| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1186.8 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1186.8 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| noise | typical at 1.7 V | met | noise met: 1302.47 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1302.47 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | typical at 1.9 V | met | noise met: 1290.39 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1290.39 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | ss_low | met | noise met: 1183.9 e- (at most 1500) at ss_low; noise_stretch missed: 1183.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
+| noise | ff_high | met | noise met: 1407.04 e- (at most 1500) at ff_high; noise_stretch missed: 1407.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
+| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.47301, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.4567, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45,  | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
+| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45257, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2318, error_large_mv=-1.724, error_top_mv=-3.564, error_mv=3.564, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.683, lag_top_mv=-3.714, read_step_none_mv=0.3125, read_step_small_mv=0.4989, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.7 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39054, out_small=0.39822, out_large=1.3103, out_top=1.4023, hold_none=0.39018, hold_small=0.39784, hold_large=1.3083, hold_top=1.4004, vref_level=0.4674, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015657, bias=1.0052e-05, error_none_mv=0.5355, error_small_mv=0.2246, error_large_mv=-1.044, error_top_mv=-1.194, error_mv=1.194, lag_none_mv=0.1774, lag_small_mv=-0.1635, lag_large_mv=-3.012, lag_top_mv=-3.077, read_step_none_mv=0.3581, read_step_small_mv=0.3881, read_step_large_mv=1.968, read_step_top_mv=1.883, lag_mv=- | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
+| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39081, out_small=0.39848, out_large=1.3102, out_top=1.4016, hold_none=0.3904, hold_small=0.39807, hold_large=1.3085, hold_top=1.4002, vref_level=0.43235, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014825, bias=9.7412e-06, error_none_mv=0.8076, error_small_mv=0.4826, error_large_mv=-1.146, error_top_mv=-1.925, error_mv=1.925, lag_none_mv=0.4031, lag_small_mv=0.0745, lag_large_mv=-2.864, lag_top_mv=-3.239, read_step_none_mv=0.4045, read_step_small_mv=0.4081, read_step_large_mv=1.718, read_step_top_mv=1.314, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39073, out_small=0.39847, out_large=1.209, out_top=1.2908, hold_none=0.39033, hold_small=0.39809, hold_large=1.2074, hold_top=1.2893, vref_level=0.44426, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014299, bias=9.2996e-06, error_none_mv=0.7283, error_small_mv=0.4676, error_large_mv=-0.952, error_top_mv=-1.18, error_mv=1.18, lag_none_mv=0.3339, lag_small_mv=0.0925, lag_large_mv=-2.624, lag_top_mv=-2.683, read_step_none_mv=0.3944, read_step_small_mv=0.3751, read_step_large_mv=1.672, read_step_top_mv=1.503, lag_mv=-2.683, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
+| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39053, out_small=0.39827, out_large=1.209, out_top=1.291, hold_none=0.39015, hold_small=0.3979, hold_large=1.2072, hold_top=1.2892, vref_level=0.47924, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014997, bias=9.5559e-06, error_none_mv=0.5259, error_small_mv=0.2697, error_large_mv=-0.97, error_top_mv=-1.073, error_mv=1.073, lag_none_mv=0.1535, lag_small_mv=-0.0956, lag_large_mv=-2.769, lag_top_mv=-2.828, read_step_none_mv=0.3724, read_step_small_mv=0.3653, read_step_large_mv=1.799, read_step_top_mv=1.755, lag_mv=-2.828, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
+| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39123, out_small=0.3991, out_large=1.3107, out_top=1.402, hold_none=0.39079, hold_small=0.39869, hold_large=1.3089, hold_top=1.4008, vref_level=0.44469, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014972, bias=9.8798e-06, error_none_mv=1.2324, error_small_mv=1.1015, error_large_mv=-0.633, error_top_mv=-1.432, error_mv=1.432, lag_none_mv=0.7904, lag_small_mv=0.6923, lag_large_mv=-2.486, lag_top_mv=-2.686, read_step_none_mv=0.442, read_step_small_mv=0.4092, read_step_large_mv=1.853, read_step_top_mv=1.254, lag_mv=-2.686, read_step | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
+| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39018, out_small=0.39782, out_large=1.124, out_top=1.1978, hold_none=0.3902, hold_small=0.39758, hold_large=1.1224, hold_top=1.1963, vref_level=0.44437, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.0001377, bias=8.8465e-06, error_none_mv=0.1799, error_small_mv=-0.1754, error_large_mv=-1.409, error_top_mv=-1.514, error_mv=1.514, lag_none_mv=0.2036, lag_small_mv=-0.4228, lag_large_mv=-3.049, lag_top_mv=-3.096, read_step_none_mv=-0.0237, read_step_small_mv=0.2474, read_step_large_mv=1.64, read_step_top_mv=1.582, lag_mv=-3.096, read_s | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
 | pd_loop | slow_cold at 1.9 V | met | stability_peak_detector met: 58.09 deg (at least 45) at slow_cold vdd=1.9; 5 values from 58.09 to 84.565 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_loop | slow_cold at 70 C | met | stability_peak_detector met: 61.5644 deg (at least 45) at slow_cold temp=70.0; 5 values from 61.564 to 80.241 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
+| pd_loop | slow_cold at 70 C | met | stability_peak_detector met: 61.5642 deg (at least 45) at slow_cold temp=70.0; 5 values from 61.564 to 80.241 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
 | pd_loop | fast_hot at 1.7 V | met | stability_peak_detector met: 60.4107 deg (at least 45) at fast_hot vdd=1.7; 5 values from 60.411 to 78.045 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
 | pd_loop | fast_hot at -20 C | met | stability_peak_detector met: 57.8845 deg (at least 45) at fast_hot temp=-20.0; 5 values from 57.885 to 81.693 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at temp=-20 --samples 0` |
 | pd_loop | fast_hot at 1.7 V and -20 C | met | stability_peak_detector met: 58.4801 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7; 5 values from 58.48 to 79.984 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
@@ -89,12 +87,14 @@ its layout, every other block as its schematic. Do not edit by hand.
 | pd_loop | typical at 1.9 V | met | stability_peak_detector met: 59.1526 deg (at least 45) at typical vdd=1.9; 5 values from 59.153 to 82.539 | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
 | pd_loop | ss_low | met | stability_peak_detector met: 49.1712 deg (at least 45) at ss_low; 5 values from 49.171 to 74.786 | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
 | pd_loop | ff_high | met | stability_peak_detector met: 60.5257 deg (at least 45) at ff_high; 5 values from 60.526 to 83.198 | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0536 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0416 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4939 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0387 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.1249 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0344 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0338 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0548 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.072 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.061 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.03 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4926 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0612 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.0645 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.044 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0414 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0637 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.0754 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5254 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5174 to 1.5254; return_to_baseline met: 0.085 % (at most 1) at slow_cold; 2 values from 0.0787 to 0.085; shaper_headroom met: 194.1 mV (at least 100) at slow_cold; 2 values from 194.1 to 194.2; baseline over samples: 0.3736 to 0.3986 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
+| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; return_to_baseline met: 0.2045 % (at most 1) at fast_hot; 2 values from 0.06 to 0.2045; shaper_headroom met: 151 mV (at least 100) at fast_hot; 2 values from 151 to 152.8; baseline over samples: 0.3836 to 0.4138 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
