@@ -33,12 +33,12 @@ cheld held 0 2p
 * (1.93 nV/rtHz for 5.4 Mohm, against 299 nV/rtHz from 4kTR), while res_high_po gave 4kTR exactly.
 * Each body's 4kT/R is put back here by a resistor of the body's value on a node of its own,
 * copied across the body by a transconductance of 1/R. The values follow the kit's sheet
-* resistance at the corner and the geometries in the cells (Rf w=0.35 l=729.0, Rpz and its copy on
+* resistance at the corner and the geometries in the cells (Rf w=0.35 l=732, Rpz and its copy on
 * stage 1's reference, each four of w=0.69 l=51.04).
-.param rf_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(729.0-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*0.34)}
+.param rf_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(732-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*0.34)}
 .param rpz_body = {4*sw_sky130_fd_pr__res_xhigh_po_rs*(51.04-0.0592)/(0.69-0.056+2*sw_polycd)}
 rnoise_rf noise_rf 0 {rf_body}
-gnoise_rf det xcsa.shifted noise_rf 0 {1/rf_body}
+gnoise_rf det csa_out noise_rf 0 {1/rf_body}
 rnoise_rpz noise_rpz 0 {rpz_body}
 gnoise_rpz csa_out xshaper.sum1 noise_rpz 0 {1/rpz_body}
 rnoise_rpzref noise_rpzref 0 {rpz_body}

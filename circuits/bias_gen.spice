@@ -27,7 +27,7 @@ xmo4 ib_sh3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xmo5 ib_pd vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reference level
-* vref follows the amplifier's idle level by 0.16, which cancels the level that Rpz carries into
+* vref follows the amplifier's idle level by 0.15, which cancels the level that Rpz carries into
 * the shaper, and the PTAT drop on xrv balances the lvt diode, so the shaper's baseline stays flat.
 xmov vraw vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; core unit, PTAT current
 xrv vraw vlvl vss sky130_fd_pr__res_high_po w=1.41 l=122 ; 5.1 times Rs, PTAT weight of the baseline
@@ -36,19 +36,15 @@ xmlb vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xmlc vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmld vlvl vlvl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* replica of the input's level
+* replica of the amplifier's idle level
 * Seven input fingers at one core unit match the input device's current density (43 units in 300 fingers).
 xrep arep arep vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.6 nf=7 ad=20.3 as=20.3 pd=72.03 ps=72.03 ; seven fingers of the input device
 xmrep arep vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; core unit
 
-* weighted sum, 0.36 of vraw, 0.08 of the replica, 0.08 of vdd, the rest to vss
-* The amplifier idles a fixed drop under vdd, and Rpz carries that level into stage 1. vref
-* follows it by half from the replica and half from vdd, which holds the baseline within about
-* 10 mV over the corners and keeps stage 3's top headroom at ss_low.
-xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=1167 ; 1.17 Mohm
-xrw_rep arep vsum vss sky130_fd_pr__res_high_po w=0.35 l=5260 ; 5.2 Mohm
-xrw_vdd vdd vsum vss sky130_fd_pr__res_high_po w=0.35 l=5260 ; 5.2 Mohm
-xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=872 ; 0.86 Mohm
+* weighted sum, 0.45 of vraw, 0.15 of the replica, the rest to vss
+xrw_raw vraw vsum vss sky130_fd_pr__res_high_po w=0.35 l=897 ; 0.9 Mohm
+xrw_rep arep vsum vss sky130_fd_pr__res_high_po w=0.35 l=2630 ; 2.6 Mohm
+xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=1119 ; 1.1 Mohm
 
 * reference filter, about 130 Hz
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so

@@ -15,8 +15,8 @@ xload load_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1024 l=4 nf=16 ad=296.96 
 xcascode_p node_b pcas load_src vdd sky130_fd_pr__pfet_01v8 w=1024 l=2 nf=32 ad=296.96 as=296.96 pd=1026.32 ps=1026.32 ; weak inversion, low saturation voltage for headroom at node B
 
 * Follower
-xfollower vdd node_b out vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=507.84 ps=507.84 ; weak inversion, 0.54 V gate-source drop at 115 uA
-xfollower_sink out nfollow vss vss sky130_fd_pr__nfet_01v8 w=69 l=1 nf=23 ad=20.01 as=20.01 pd=75.74 ps=75.74 ; 23 fingers of the reference, 115 uA, 90 uA of it charges Cpz and Cf on a low-gain edge
+xfollower vdd node_b out vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=507.84 ps=507.84 ; weak inversion, 0.55 V gate-source drop at 135 uA
+xfollower_sink out nfollow vss vss sky130_fd_pr__nfet_01v8 w=81 l=1 nf=27 ad=23.49 as=23.49 pd=88.72 ps=88.72 ; 27 fingers of the reference, 135 uA, most of it charges Cpz and Cf on a low-gain edge at slow_cold
 
 * Feedback capacitor, high gain
 xcf0 in out sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68 ; three units of 1.233 pF, 3.7 pF
@@ -38,102 +38,18 @@ xcx8 cf_extra out sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68
 xcx_in_n cf_extra gain_n in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3 ns with 11.1 pF
 xcx_in_p cf_extra gain in vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; helps at the fast_hot input level
 
-* Park its free plate at the input's level in high gain
-* The plate sits on the shifted node, at the input's DC level, so the capacitor holds the charge
-* that it must hold across in and out, and a change of gain dumps nothing onto the input.
-xcx_out_n cf_extra gain shifted vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries no signal current
-xcx_out_p cf_extra gain_n shifted vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Park its free plate on the output in high gain
+* The plate follows the output, so the capacitor holds no charge when it is switched back in.
+xcx_out_n cf_extra gain out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries no signal current
+xcx_out_p cf_extra gain_n out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Discharge resistors
 * The body of res_xhigh_po is behavioural and makes no thermal noise in ngspice.
 * Noise benches must add 4kT/R for both resistors.
-* Both return to the shifted node, so in and out idle at different levels.
-xrf in shifted vss sky130_fd_pr__res_xhigh_po w=0.35 l=729.0 ; 5.38 Mohm, 20 us with 3.7 pF and Rshift
-xrf_extra in rf_extra vss sky130_fd_pr__res_xhigh_po w=0.35 l=239.3 ; 1.77 Mohm, 20 us with 14.8 pF in parallel and Rshift in series
-xrf_sw_n rf_extra gain_n shifted vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small against 1.77 Mohm
-xrf_sw_p rf_extra gain shifted vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Idle level of the output
-* Rf returns to the shifted node, which sits Rshift Ishift below out. The shift places out's idle
-* level near the top of its range, where the cascode still keeps about 80 mV beyond saturation,
-* while in stays one source-gate drop below vdd_input, so the signal has the whole range below.
-* The shift only lifts out. Where the input's level is already above that point (fast_hot),
-* out idles at the input's level, because node B's floor over the fold node is the nearer limit.
-xshift out shifted vss sky130_fd_pr__res_high_po w=2 l=123.9 ; 21.9 kohm, a quarter of the copy and Rmargin, since the copy current also flows in Rmargin
-xshift_sink shifted shift_gate shift_src vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 ad=18.56 as=18.56 pd=132.58 ps=132.58 ; 32 copy units, up to about 10 uA
-xshift_deg shift_src vss vss sky130_fd_pr__res_high_po w=11.2 l=200 ; 32 copy resistors in parallel
-
-* Replicate the top of the output's range
-* A load finger feeds two cascode fingers whose drain is grounded, so top_src copies the load's
-* drain. A follower finger from there, less Rmargin times its sink current, gives the highest
-* idle level at which the cascode keeps about 80 mV beyond saturation. That drop is PTAT, as is
-* the cascode's saturation voltage in weak inversion.
-xtop_load top_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger
-xtop_cascode vss pcas top_src vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=2 ad=18.56 as=18.56 pd=66.58 ps=66.58 ; two cascode fingers, the cascode's density
-xtop_follower vdd top_src top_follow vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=26.32 ps=26.32 ; four follower fingers, the follower's density
-xtop_margin top_follow top vss sky130_fd_pr__res_high_po w=2 l=155.6 ; 27.5 kohm, about 0.14 V at 5 uA
-xtop_follower_sink top nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one follower sink finger, the follower's density
-
-* Replicate the input's level
-xin_copy in_copy in_copy vdd_input vdd_input sky130_fd_pr__pfet_01v8 w=17 l=0.6 nf=2 ad=4.93 as=4.93 pd=18.16 ps=18.16 ; the input device's current density
-xin_copy_sink in_copy nsink in_copy_src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of the reference unit
-xin_copy_deg in_copy_src vss vss sky130_fd_pr__res_high_po w=0.35 l=254 ; same drop as the sink
-
-* Copy the shift between the two levels
-* The amplifier sets the copy's current so that top less the copy's drop lands on the input's
-* level. The main sink carries 4 times that current through a resistor 4 times smaller.
-xshift_copy top shift_copy vss sky130_fd_pr__res_high_po w=2 l=339.2 ; 4 times Rshift
-xshift_copy_sink shift_copy shift_control shift_copy_src vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 8 copy units
-xshift_copy_deg shift_copy_src vss vss sky130_fd_pr__res_high_po w=2.8 l=200 ; 8 copy resistors in parallel
-xshift_tail shift_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; one load finger, about 2.3 uA
-xshift_pair_copy shift_mirror shift_copy shift_tail shift_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for the low input level at slow_cold
-xshift_pair_in shift_control in_copy shift_tail shift_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xshift_mirror_a shift_mirror shift_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshift_mirror_b shift_control shift_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshift_comp0 shift_control vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 4 MIM units, dominant pole of the copy loop
-xshift_comp1 shift_control vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_comp2 shift_control vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_comp3 shift_control vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Filter the main sink's gate
-* Noise on top moves the shift one for one below this filter's corner, and the shift sits in
-* series with Rf, so the corner is placed near 150 Hz, below the pole-zero network's band.
-xshift_r0 shift_control shift_gate_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 20 Mohm with 51 pF
-xshift_r1 shift_gate_1 shift_gate_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r2 shift_gate_2 shift_gate_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r3 shift_gate_3 shift_gate_4 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r4 shift_gate_4 shift_gate_5 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r5 shift_gate_5 shift_gate_6 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r6 shift_gate_6 shift_gate_7 vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_r7 shift_gate_7 shift_gate vss sky130_fd_pr__res_high_po w=0.35 l=2500
-xshift_c0 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 28 MIM units
-xshift_c1 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c2 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c3 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c4 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c5 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c6 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c7 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c8 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c9 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c10 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c11 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c12 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c13 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c14 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c15 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c16 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c17 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c18 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c19 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c20 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c21 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c22 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c23 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c24 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c25 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c26 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshift_c27 shift_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf in out vss sky130_fd_pr__res_xhigh_po w=0.35 l=732 ; 5.4 Mohm, 20 us with 3.7 pF
+xrf_extra in rf_extra vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 ; 1.8 Mohm, 20 us with 14.8 pF in parallel
+xrf_sw_n rf_extra gain_n out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small against 1.8 Mohm
+xrf_sw_p rf_extra gain out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compensation at node B
 * The capacitors return to vdd_input, so that node B and the follower carry out along with a step
@@ -250,8 +166,7 @@ xpbias_c13 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpcas_sink pcas_drop nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one follower sink finger
 xpcas_shift pcas_diode pcas_drop vss sky130_fd_pr__res_high_po w=0.35 l=68 ; sets the load drain voltage
 xpcas_diode pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; cascode finger density
-* The cascode idles about 80 mV beyond saturation, where noise on its gate reaches node B, so
-* its gate filter ends near 1.5 kHz.
+* Filter the cascode gate near 1.5 kHz
 xpcas_r0 pcas_drop pcas_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; 10 Mohm with 11 pF to vdd
 xpcas_r1 pcas_1 pcas_2 vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xpcas_r2 pcas_2 pcas_3 vss sky130_fd_pr__res_high_po w=0.35 l=2500
@@ -296,6 +211,5 @@ cw_fold fold vss 30f ; wire estimate
 cw_node_b node_b vss 30f ; wire estimate
 cw_out out vss 50f ; wire estimate
 cw_cf_extra cf_extra vss 20f ; wire estimate
-cw_shifted shifted vss 20f ; wire estimate
 
 .ends csa

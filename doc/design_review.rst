@@ -216,8 +216,8 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
    * - F2
      - The output idles at the input's level, so a larger step runs into the follower's floor at slow_cold, where the input's level is lowest.
      - high
-     - Rf and the low-gain Rf return to ``shifted``, which sits Rshift Ishift below ``out``. A copy loop sets Ishift so that ``out`` idles at the top of node B's range less about 80 mV on the PMOS cascode, from a replica of the load, cascode and follower and a replica of the input device (``circuits/csa.spice``).
-     - ``csa_op`` prints ``idle_out_v`` and ``idle_in_v``: 0.864 and 0.831 V at typical, 0.748 and 0.640 V at slow_cold, 0.982 and 1.010 V at fast_hot (runs in CI). The cascode keeps 74, 69 and 78 mV beyond saturation at idle.
+     - Rf and the low-gain Rf return to ``shifted``, which sits Rshift Ishift below ``out``. A copy loop sets Ishift so that ``out`` idles at the top of node B's range less about 80 mV on the PMOS cascode, from a replica of the load, cascode and follower and a replica of the input device (``circuits/csa.spice``). The shift only lifts ``out``: where the input's level is higher, as at fast_hot, ``out`` idles at the input's level (``doc/failures/csa-idle-below-input.rst``).
+     - ``csa_op`` prints ``idle_out_v`` and ``idle_in_v``: 0.863 and 0.831 V at typical, 0.747 and 0.640 V at slow_cold, 1.010 and 1.010 V at fast_hot (runs in CI). The cascode keeps 75, 71 and 47 mV beyond saturation at idle.
    * - F4
      - The 1000-electron budget did not close, and power was already near its cap.
      - medium
@@ -237,7 +237,7 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
      - A simple follower as the level shift moves the wrong way with the corner.
      - high
      - The shift is set by a copy loop from replicas of the input device and of the output stage, so it follows both (polarity 0).
-     - ``csa_op`` at the corners (runs in CI) and at the crossings (``doc/crossings.md``). The idle level is within 30 mV of vdd less 0.94 V at the three corners (+4, -8 and +22 mV).
+     - ``csa_op`` at the corners (runs in CI) and at the crossings (``doc/crossings.md``). The idle level lands within 2 mV of the replica's top at typical and slow_cold, and on the input's level at fast_hot, where the replica's top is 34 mV lower. Against vdd less 0.94 V it is +3, -13 and +50 mV, so the 30 mV of the plan is met at typical and slow_cold only, because at fast_hot the bottom of the range is the nearer limit (N1).
    * - G3
      - Rpz carries the amplifier's idle level into stage 1, and vref's compensation followed the old idle.
      - medium

@@ -15,42 +15,42 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
 | startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1042 us (at most 20) at ff_high; 2 values from 0 to 0.1042 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 74.4261 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 74.426 to 78.349 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | slow_cold at 70 C | met | stability_csa met: 71.7072 deg (at least 45) at slow_cold temp=70.0; 2 values from 71.707 to 77.85 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
-| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 72.3401 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 72.34 to 77.438 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | fast_hot at -20 C | met | stability_csa met: 74.111 deg (at least 45) at fast_hot temp=-20.0; 2 values from 74.111 to 77.869 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
-| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 74.2854 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 74.285 to 77.981 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_loop | typical at 1.7 V | met | stability_csa met: 73.6366 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 73.637 to 77.97 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | typical at 1.9 V | met | stability_csa met: 73.3125 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 73.312 to 77.885 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | ss_low | met | stability_csa met: 74.5742 deg (at least 45) at ss_low; 2 values from 74.574 to 78.473 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
-| csa_loop | ff_high | met | stability_csa met: 72.1989 deg (at least 45) at ff_high; 2 values from 72.199 to 77.226 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
-| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.153727 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.182366 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
-| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183485 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160212 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
-| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.144785 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.165309 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.181887 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.139412 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
-| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190583 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
-| supply_step | slow_cold at 1.9 V | met | supply_rejection met: 1108.9 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | slow_cold at 70 C | met | supply_rejection met: 1196.26 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
-| supply_step | fast_hot at 1.7 V | met | supply_rejection met: 1197.63 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | fast_hot at -20 C | met | supply_rejection met: 1071.53 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
-| supply_step | fast_hot at 1.7 V and -20 C | met | supply_rejection met: 1218.45 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| supply_step | typical at 1.7 V | met | supply_rejection met: 1133.87 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | typical at 1.9 V | met | supply_rejection met: 998.425 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | ss_low | met | supply_rejection met: 1376.72 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
-| supply_step | ff_high | met | supply_rejection met: 964.362 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
-| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5094 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.5014 to 1.5094; return_to_baseline met: 0.078 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0732 to 0.078; shaper_headroom met: 245.7 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 245.7 to 245.8 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | slow_cold at 70 C | met | peaking_time met: 1.5554 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5554; return_to_baseline met: 0.1971 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0905 to 0.1971; shaper_headroom met: 140.5 mV (at least 100) at slow_cold temp=70.0; 2 values from 140.5 to 142.7 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
-| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9574 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; return_to_baseline met: 0.701 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.2136 to 0.701; shaper_headroom met: 118.8 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 118.8 to 119.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | fast_hot at -20 C | met | peaking_time met: 0.9174 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9174 to 0.9214; return_to_baseline met: 0.0377 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0298 to 0.0377; shaper_headroom met: 222.6 mV (at least 100) at fast_hot temp=-20.0; 2 values from 222.6 to 223.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
-| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9274 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9274 to 0.9314; return_to_baseline met: 0.0464 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0346 to 0.0464; shaper_headroom met: 123.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 123.6 to 125.6 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| pulse | typical at 1.7 V | met | peaking_time met: 1.2214 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2214 to 1.2242; return_to_baseline met: 0.0726 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0429 to 0.0726; shaper_headroom met: 169.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 169.8 to 171.5 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | typical at 1.9 V | met | peaking_time met: 1.2094 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2094 to 1.2114; return_to_baseline met: 0.0417 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.032 to 0.0417; shaper_headroom met: 243.6 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.6 to 243.7 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | ss_low | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9134 to 0.9174; return_to_baseline met: 0.0392 % (at most 1) at ss_low; 2 values from 0.0299 to 0.0392; shaper_headroom met: 108.4 mV (at least 100) at ss_low; 2 values from 108.4 to 114.4 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
-| pulse | ff_high | met | peaking_time met: 1.5814 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5794 to 1.5814; return_to_baseline met: 0.3913 % (at most 1) at ff_high; 2 values from 0.1608 to 0.3913; shaper_headroom met: 114.8 mV (at least 100) at ff_high; 2 values from 114.8 to 116.2 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
+| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 74.4175 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 74.418 to 78.326 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | slow_cold at 70 C | met | stability_csa met: 72.5311 deg (at least 45) at slow_cold temp=70.0; 2 values from 72.531 to 79.453 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
+| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 72.3429 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 72.343 to 77.435 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | fast_hot at -20 C | met | stability_csa met: 74.0953 deg (at least 45) at fast_hot temp=-20.0; 2 values from 74.095 to 77.83 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
+| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 74.2687 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 74.269 to 77.94 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_loop | typical at 1.7 V | met | stability_csa met: 73.6298 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 73.63 to 77.95 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | typical at 1.9 V | met | stability_csa met: 73.3091 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 73.309 to 77.872 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | ss_low | met | stability_csa met: 74.5654 deg (at least 45) at ss_low; 2 values from 74.565 to 78.441 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
+| csa_loop | ff_high | met | stability_csa met: 72.2066 deg (at least 45) at ff_high; 2 values from 72.207 to 77.233 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
+| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.153744 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.178782 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
+| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183467 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160182 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
+| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.144809 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.165256 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.181895 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.139433 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
+| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.19057 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
+| supply_step | slow_cold at 1.9 V | met | supply_rejection met: 1104.81 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 1560.32 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
+| supply_step | fast_hot at 1.7 V | met | supply_rejection met: 1196.67 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | fast_hot at -20 C | met | supply_rejection met: 1064.33 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
+| supply_step | fast_hot at 1.7 V and -20 C | met | supply_rejection met: 1211.18 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| supply_step | typical at 1.7 V | met | supply_rejection met: 1130.21 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | typical at 1.9 V | met | supply_rejection met: 994.822 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | ss_low | met | supply_rejection met: 1369.47 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
+| supply_step | ff_high | met | supply_rejection met: 964.273 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
+| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5094 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.5014 to 1.5094; return_to_baseline met: 0.0692 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0655 to 0.0692; shaper_headroom met: 245.9 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5574; return_to_baseline met: 0.0976 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0603 to 0.0976; shaper_headroom met: 133.3 mV (at least 100) at slow_cold temp=70.0; 2 values from 133.3 to 134.4 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
+| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9574 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; return_to_baseline met: 0.6789 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.1953 to 0.6789; shaper_headroom met: 118.8 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 118.8 to 119.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | fast_hot at -20 C | met | peaking_time met: 0.9174 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9174 to 0.9214; return_to_baseline met: 0.0315 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0249 to 0.0315; shaper_headroom met: 222.9 mV (at least 100) at fast_hot temp=-20.0; 2 values from 222.9 to 223.4 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
+| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9274 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9274 to 0.9314; return_to_baseline met: 0.04 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0294 to 0.04; shaper_headroom met: 123.4 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 123.4 to 125.5 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| pulse | typical at 1.7 V | met | peaking_time met: 1.2214 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2214 to 1.2242; return_to_baseline met: 0.0608 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0321 to 0.0608; shaper_headroom met: 169.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 169.8 to 171.6 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | typical at 1.9 V | met | peaking_time met: 1.2094 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2094 to 1.2114; return_to_baseline met: 0.025 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.0167 to 0.025; shaper_headroom met: 243.5 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.5 to 243.8 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | ss_low | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9134 to 0.9174; return_to_baseline met: 0.0312 % (at most 1) at ss_low; 2 values from 0.0231 to 0.0312; shaper_headroom met: 108.2 mV (at least 100) at ss_low; 2 values from 108.2 to 114.1 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
+| pulse | ff_high | met | peaking_time met: 1.5814 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5794 to 1.5814; return_to_baseline met: 0.3636 % (at most 1) at ff_high; 2 values from 0.1383 to 0.3636; shaper_headroom met: 114.8 mV (at least 100) at ff_high; 2 values from 114.8 to 116.2 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
 | shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.3011 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 3 values from 86.301 to 132.13 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
 | shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.209 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.209 to 130.49 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
 | shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6249 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 3 values from 70.625 to 124.4 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
@@ -60,15 +60,15 @@ its layout, every other block as its schematic. Do not edit by hand.
 | shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8432 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 3 values from 77.843 to 127.98 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
 | shaper_loops | ss_low | met | stability_shaper met: 75.0269 deg (at least 45) at ss_low; 3 values from 75.027 to 122.73 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
 | shaper_loops | ff_high | met | stability_shaper met: 80.2007 deg (at least 45) at ff_high; 3 values from 80.201 to 130.87 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
-| noise | slow_cold at 1.9 V | met | noise met: 1202.17 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1202.17 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | slow_cold at 70 C | met | noise met: 1399.95 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1399.95 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
-| noise | fast_hot at 1.7 V | met | noise met: 1387.25 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1387.25 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | fast_hot at -20 C | met | noise met: 1175.27 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1175.27 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
-| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1186.8 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1186.8 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| noise | typical at 1.7 V | met | noise met: 1302.47 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1302.47 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | typical at 1.9 V | met | noise met: 1290.39 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1290.39 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | ss_low | met | noise met: 1183.9 e- (at most 1500) at ss_low; noise_stretch missed: 1183.9 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
-| noise | ff_high | met | noise met: 1407.04 e- (at most 1500) at ff_high; noise_stretch missed: 1407.04 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
+| noise | slow_cold at 1.9 V | met | noise met: 1201.87 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1201.87 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | slow_cold at 70 C | met | noise met: 1399.03 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1399.03 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
+| noise | fast_hot at 1.7 V | met | noise met: 1386 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1386 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | fast_hot at -20 C | met | noise met: 1175.05 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1175.05 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
+| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1186.6 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1186.6 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| noise | typical at 1.7 V | met | noise met: 1302.04 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1302.04 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | typical at 1.9 V | met | noise met: 1289.61 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1289.61 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | ss_low | met | noise met: 1183.61 e- (at most 1500) at ss_low; noise_stretch missed: 1183.61 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
+| noise | ff_high | met | noise met: 1405.08 e- (at most 1500) at ff_high; noise_stretch missed: 1405.08 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
 | pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.47301, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
 | pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.4567, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45,  | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
 | pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45257, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2318, error_large_mv=-1.724, error_top_mv=-3.564, error_mv=3.564, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.683, lag_top_mv=-3.714, read_step_none_mv=0.3125, read_step_small_mv=0.4989, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.7 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
@@ -87,14 +87,14 @@ its layout, every other block as its schematic. Do not edit by hand.
 | pd_loop | typical at 1.9 V | met | stability_peak_detector met: 59.1526 deg (at least 45) at typical vdd=1.9; 5 values from 59.153 to 82.539 | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
 | pd_loop | ss_low | met | stability_peak_detector met: 49.1712 deg (at least 45) at ss_low; 5 values from 49.171 to 74.786 | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
 | pd_loop | ff_high | met | stability_peak_detector met: 60.5257 deg (at least 45) at ff_high; 5 values from 60.526 to 83.198 | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.061 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.03 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4926 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0612 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.0645 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.044 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0414 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0637 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.0754 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
-| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5254 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5174 to 1.5254; return_to_baseline met: 0.085 % (at most 1) at slow_cold; 2 values from 0.0787 to 0.085; shaper_headroom met: 194.1 mV (at least 100) at slow_cold; 2 values from 194.1 to 194.2; baseline over samples: 0.3736 to 0.3986 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
-| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; return_to_baseline met: 0.2045 % (at most 1) at fast_hot; 2 values from 0.06 to 0.2045; shaper_headroom met: 151 mV (at least 100) at fast_hot; 2 values from 151 to 152.8; baseline over samples: 0.3836 to 0.4138 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0609 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0401 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4905 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.061 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.0642 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0437 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0412 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0636 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.0736 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5254 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5174 to 1.5254; return_to_baseline met: 0.0771 % (at most 1) at slow_cold; 2 values from 0.0718 to 0.0771; shaper_headroom met: 194.2 mV (at least 100) at slow_cold; 2 values from 194.2 to 194.3; baseline over samples: 0.3705 to 0.4002 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
+| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; return_to_baseline met: 0.1036 % (at most 1) at fast_hot; 2 values from 0.0229 to 0.1036; shaper_headroom met: 150.8 mV (at least 100) at fast_hot; 2 values from 150.8 to 152.4; baseline over samples: 0.3741 to 0.4016 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
