@@ -187,7 +187,7 @@ The built channel was cloned afresh and run from its README, and the peak detect
      - The shaper's noise lines sum to more than the whole front end's, so ENC at 0 pF is about 1150 electrons, and the noise row keeps under 10 electrons of margin at two crossings.
      - high
      - Partly fixed. Stage 2 runs at half its impedance with twice OTA2's input current, taken from OTA3 (788 to 626 electrons at typical). A larger step at the amplifier's output did not fit at fast_hot (N1). The stretch row stays listed after three recorded attempts (``doc/failures/noise-stretch-attempts.rst``).
-     - ``noise`` at the corners (runs in CI), which now also prints ``enc_zero_pf_e`` and ``enc_slope_e_per_pf``, and at the crossings (``doc/crossings.md``). See the table of the noise and modes plan below for the figures.
+     - ``noise`` at the corners (runs in CI), which now also prints ``enc_zero_pf_e`` and ``enc_slope_e_per_pf``: 1290, 1209 and 1359 electrons at typical, slow_cold and fast_hot, and 1000, 976 and 1007 with no detector capacitance (``signoff run signoff/epihold.toml``). At the crossings (``make crossings``, ``doc/crossings.md``) 1400 at slow_cold with 70 C and 1402 at ``ff_high``, from 1491 and 1493.
    * - E5
      - INL, return, peaking time and headroom have thin margins at the crossings.
      - medium
@@ -202,7 +202,7 @@ The built channel was cloned afresh and run from its README, and the peak detect
 Findings of the review of the noise and modes plan
 --------------------------------------------------
 
-The plan for the test input, the polarity pin and a 1000-electron channel was reviewed before the work started. The findings that concern the amplifier's idle level, its step and the noise budget were taken here. F1, F3, G4 and the polarity-1 halves of G2 and G3 belong to the test input, the polarity pin and the overload circuit, which are not built yet. N1 was found while the step was sized.
+The plan for the test input, the polarity pin and a 1000-electron channel was reviewed before the work started. The findings on the amplifier's idle level, its step and the noise budget were taken up here. F1, F3, G4 and the polarity-1 halves of G2 and G3 belong to the test input, the polarity pin and the overload circuit, which are not built yet. N1 and N2 were found while the step and the idle level were tried.
 
 .. list-table::
    :header-rows: 1
@@ -216,40 +216,45 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
    * - F2
      - The output idles at the input's level, so a larger step runs into the follower's floor at slow_cold, where the input's level is lowest.
      - high
-     - Rf and the low-gain Rf return to ``shifted``, which sits Rshift Ishift below ``out``. A copy loop sets Ishift so that ``out`` idles at the top of node B's range less about 80 mV on the PMOS cascode, from a replica of the load, cascode and follower and a replica of the input device (``circuits/csa.spice``). The shift only lifts ``out``: where the input's level is higher, as at fast_hot, ``out`` idles at the input's level (``doc/failures/csa-idle-below-input.rst``).
-     - ``csa_op`` prints ``idle_out_v`` and ``idle_in_v``: 0.863 and 0.831 V at typical, 0.747 and 0.640 V at slow_cold, 1.010 and 1.010 V at fast_hot (runs in CI). The cascode keeps 75, 71 and 47 mV beyond saturation at idle.
+     - Not kept. A level shift that placed the idle level at the top of node B's range, set by a copy loop from replicas of the output stage and the input device, was built and removed again (N2, ``doc/failures/csa-idle-level-shift.rst``). The step stays at 0.30 V (N1), which fits below the input's level at every corner.
+     - ``pulse_train`` at slow_cold (runs in CI) and ``csa_op`` at the corners, which now prints ``idle_out_v`` and ``idle_in_v``.
    * - F4
      - The 1000-electron budget did not close, and power was already near its cap.
      - medium
-     - The follower sink went from 150 to 115 uA, which pays for the level shift's copies, and stage 2's noise was cut with current taken from OTA3. The fold sink's degeneration was not raised, because the fold node already sets the bottom of node B's range at fast_hot (N1).
-     - ``channel`` power 2.944 mW at typical (was 2.973), ``noise`` 1296 electrons at typical (runs in CI). The stretch row is not met after three recorded attempts (``doc/failures/noise-stretch-attempts.rst``).
+     - Stage 2's noise was cut with current taken from OTA3, and the follower sink went from 150 to 135 uA to bring power under 2.95 mW. The fold sink's degeneration was not raised, because the fold node already sets the bottom of node B's range at fast_hot (N1).
+     - ``channel`` power and ``noise`` at the corners (run in CI). The stretch row is not met after three recorded attempts (``doc/failures/noise-stretch-attempts.rst``).
    * - F5
-     - With the idle shift, a low-gain capacitor parked on ``out`` would carry the shift onto the input at a change to low gain.
+     - With an idle shift, a low-gain capacitor parked on ``out`` would carry the shift onto the input at a change to low gain.
      - medium
-     - The parked plate and the low-gain Rf's switch return to ``shifted``, at the input's DC level.
-     - ``gain_change`` (runs in CI, own row at most 1%): half of low-gain full scale 5 us after a change from high to low gain holds within 0.004% of full scale of the same event before the change at typical. The change itself moves the shaper's output by about 4.8% of full scale below its baseline for a few microseconds (``change_glitch_pct``), from the switches' charge, with no trigger.
+     - With no shift the plate stays parked on ``out``, which is at the input's level. The shifted version parked it on the shifted node, and the gain change bench read 0.004% of full scale there too.
+     - ``gain_change`` (runs in CI, own row at most 1%): half of low-gain full scale 5 us after a change from high to low gain against the same event before the change. It also prints ``change_glitch_pct``, the shaper's disturbance from the change itself, about 5% of full scale below the baseline for a few microseconds, with no trigger.
    * - G1
      - The step must be sized from the largest excursion in range, the 30 us train at slow_cold, not from 110% alone.
      - high
-     - The step stays at 0.30 V, since N1 allows no more at fast_hot. The level shift gives slow_cold 0.11 V more room below the idle level.
-     - ``pulse_train`` at slow_cold (runs in CI): the output's lowest level and the train error are in the table of results.
+     - The step stays at 0.30 V, because N1 allows no more at fast_hot.
+     - ``pulse_train`` at slow_cold (runs in CI).
    * - G2
      - A simple follower as the level shift moves the wrong way with the corner.
      - high
-     - The shift is set by a copy loop from replicas of the input device and of the output stage, so it follows both (polarity 0).
-     - ``csa_op`` at the corners (runs in CI) and at the crossings (``doc/crossings.md``). The idle level lands within 2 mV of the replica's top at typical and slow_cold, and on the input's level at fast_hot, where the replica's top is 34 mV lower. Against vdd less 0.94 V it is +3, -13 and +50 mV, so the 30 mV of the plan is met at typical and slow_cold only, because at fast_hot the bottom of the range is the nearer limit (N1).
+     - The copy loop that was built followed both replicas and held the idle level within 2 mV of its target wherever the shift was positive, but it was removed (F2).
+     - ``doc/failures/csa-idle-level-shift.rst``.
    * - G3
      - Rpz carries the amplifier's idle level into stage 1, and vref's compensation followed the old idle.
      - medium
-     - vref's idle term is taken half from the input device's replica and half from vdd (``circuits/bias_gen.spice``), because the new idle is a fixed drop under vdd. The shaper's baseline is 0.389, 0.385 and 0.397 V at typical, slow_cold and fast_hot (polarity 0).
-     - ``noise`` and ``pulse`` print the baseline (run in CI); ``pulse`` over 16 samples at slow_cold and fast_hot in ``doc/crossings.md``.
+     - The idle level is the old one, so vref's compensation from the input device's replica still applies. vref's filter capacitor grew from 40 to 240 pF for the supply step, and vref now settles with a time constant of 1.2 ms after power-up.
+     - ``pulse`` over 16 samples at slow_cold and fast_hot (``doc/crossings.md``) gives the baseline's spread.
    * - G5
-     - With a larger step, stage 1's gain falls and stage 2 and 3 stay, and the follower's edge current grows with Cpz/Cf.
+     - With a larger step, stage 1's gain falls and stages 2 and 3 stay, and the follower's edge current grows with Cpz/Cf.
      - medium
-     - Cpz and Cf are unchanged with the step. Stage 2's noise gain was cut first (see E4), and the follower's 115 uA still carry the low-gain edge into Cpz and Cf.
+     - Cpz and Cf are unchanged with the step. Stage 2's noise was cut first (see E4), and the follower keeps 135 uA for the low-gain edge, since 115 uA slewed at slow_cold (N2).
      - ``pulse``, ``peak_ratio`` and ``return_to_baseline`` (run in CI).
    * - N1
      - Node B's range at fast_hot is 0.37 V, from the NMOS cascode's edge above the fold node (1.03 V, one PTAT drop above the fold sink's 0.6 V degeneration) to the PMOS cascode's edge. A 0.41 V step compressed the high-gain full-scale pulse by 8% there and left a 0.8% tail, and at fast_hot with 1.7 V the present step is compressed by about 5% in high gain.
      - high
      - Not fixed. The step stays at 0.30 V (``doc/failures/csa-step-fast-hot-floor.rst``). A fold bias whose drop does not rise with temperature, and wider cascodes, are needed before the step can grow.
-     - ``pulse`` at fast_hot and at fast_hot with 1.7 V (``doc/crossings.md``): return 0.70% at 1.7 V.
+     - ``pulse`` at fast_hot with 1.7 V (``doc/crossings.md``), where return is 0.70% against 0.66% before, because the follower's lower current takes a few millivolts of node B's room.
+   * - N2
+     - With the output idling near the top of node B's range, the PMOS cascode's lost output resistance lowers the loop gain on small signals, and the peak ratio went to 0.31% at slow_cold and 0.50% at fast_hot against 0.3%.
+     - high
+     - The level shift was removed (F2).
+     - ``model`` at the corners (runs in CI): ``peak_ratio`` 0.067, 0.161 and 0.183% on the final netlists.

@@ -1,7 +1,7 @@
 Larger full-scale step at fast_hot
 ==================================
 
-The amplifier's output was given a 0.41 V full-scale step (Cf 2.71 pF in high gain, 10.84 pF in low gain, Rf 7.37 Mohm, Cpz 22.6 pF, Rpz 885 kohm, stage 1 unchanged), with the idle level raised by the level shift, so that every line of the shaper falls at the input. At typical the noise bench gave 1348 electrons and the whole channel met its rows, and the 30 us pulse train held 0.12% at slow_cold with the output down to 0.236 V. At fast_hot the high-gain full-scale peak fell to 815 mV against 886 mV in low gain, and the shaper output kept a tail of 1.6% of the peak 5 us after it, with a 3 us time constant (``signoff sim signoff/epihold.toml pulse --corner fast_hot``, return 0.81% against 1%).
+The amplifier's output was given a 0.41 V full-scale step (Cf 2.71 pF in high gain, 10.84 pF in low gain, Rf 7.37 Mohm, Cpz 22.6 pF, Rpz 885 kohm, stage 1 unchanged), with the idle level raised by a level shift (``csa-idle-level-shift.rst``), so that the stage-1 lines fall at the input. At typical the noise bench gave 1348 electrons and the whole channel met its rows, and the 30 us pulse train held 0.12% at slow_cold with the output down to 0.236 V. At fast_hot the high-gain full-scale peak fell to 815 mV against 886 mV in low gain, and the shaper output kept a tail of 1.6% of the peak 5 us after it, with a 3 us time constant (``signoff sim signoff/epihold.toml pulse --corner fast_hot``, return 0.81% against 1%).
 
 Cause
 -----
@@ -23,4 +23,4 @@ The plan's range of 0.2 V above vss to 0.85 V below vdd holds only at slow_cold.
 Fix
 ---
 
-The step stays at 0.30 V, so Cf, Rf, Cpz and Rpz are unchanged. The level shift is kept, because it gives slow_cold, where the pile-up is worst, 0.11 V more room below the idle level. A larger step needs a fold bias whose drop does not rise with temperature, or a lower degeneration drop with its noise paid elsewhere, and wider cascodes. This is the first of the recorded attempts at the stretch noise row.
+The step stays at 0.30 V, so Cf, Rf, Cpz and Rpz are unchanged. A larger step needs a fold bias whose drop does not rise with temperature, or a lower degeneration drop with its noise paid elsewhere, and wider cascodes. This is the first of the recorded attempts at the stretch noise row.

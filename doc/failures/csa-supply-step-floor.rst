@@ -109,3 +109,8 @@ What is left
 ~~~~~~~~~~~~
 
 The ``vdd_input`` pin is still the worst, with about 110 electrons of margin at slow_cold. Two parts remain. Node B keeps a little capacitance to ``vss`` and ``vdd`` (cascode junctions, the follower's gate and the wiring), so ``csa_out`` still trails ``vdd_input`` by about 0.13 mV 30 ns after the edge. vref still rises by about 0.17 mV in the window with 200 pF (hand-run deck), because the copy network's return current has nowhere else to go. A lower-impedance stage-1 reference would remove the second part, but it needs current that the power row does not have. In low gain the extra compensation still switches to ``vss``, and this bench does not cover that mode.
+
+On the final netlists
+~~~~~~~~~~~~~~~~~~~~~
+
+The fourth attempt was measured with the amplifier's output shifted to the top of its range, which was later removed (``csa-idle-level-shift.rst``), and with 10 compensation units. On the final netlists (no shift, follower sink at 135 uA, 10.5 units at node B) ``signoff sim signoff/epihold.toml supply_step --corner C`` gives 998, 1,141 and 1,021 electrons on the worst pin at typical, slow_cold and fast_hot, so the row is met. ``make crossings`` gives the crossings in ``doc/crossings.md``. At slow_cold with 70 C the row misses with 1,631 electrons, because there the PMOS cascode idles only about 6 mV beyond saturation (the input's level is high and vdd is 1.7 V), and the amplifier's loop gain at its idle point is low.

@@ -6,7 +6,7 @@ The stretch row asks for at most 1000 electrons at 75 pF in high gain at every c
 Attempts
 --------
 
-First, a larger full-scale step at the amplifier's output, 0.41 V instead of 0.30 V, so that the stage-1 lines fall at the input (``csa-step-fast-hot-floor.rst``). It gave 1348 electrons at typical, but at fast_hot node B has only 0.37 V of range above the fold node, so the high-gain full-scale pulse was compressed by 8% and left a 0.8% tail. The step was returned to 0.30 V and the level shift that raises the idle level was kept.
+First, a larger full-scale step at the amplifier's output, 0.41 V instead of 0.30 V, so that the stage-1 lines fall at the input (``csa-step-fast-hot-floor.rst``). It gave 1348 electrons at typical, but at fast_hot node B has only 0.37 V of range above the fold node, so the high-gain full-scale pulse was compressed by 8% and left a 0.8% tail. The step was returned to 0.30 V, and the level shift was later removed as well (``csa-idle-level-shift.rst``).
 
 Second, stage 2 at lower noise (``shaper-stage2-noise-second.rst``, ``shaper-stage2-noise-third.rst`` and ``shaper-stage2-noise-floor.rst``). Rc went from 12.6 to 6 kohm with Cx and Cf raised at the same f0 and Q, and OTA2's input stage was doubled with the current taken from OTA3's tail. Stage 2 fell from 788 to 626 electrons at typical. Below that, OTA2's input noise reaches stage 2's output with the gain 1 + Rb/Ra + Rb/Rd of 5.1 that the level shift through Rd sets, whatever the impedance level.
 
@@ -15,7 +15,7 @@ Third, the copy network on stage 1's positive input at half its impedance (copie
 Best figures
 ------------
 
-``signoff sim signoff/epihold.toml noise --corner C`` on the present netlists gives 1296, 1212 and 1361 electrons at typical, slow_cold and fast_hot, and ``signoff sim crossings/crossings.toml noise --corner ff_high`` gives 1407. ENC with no detector capacitance is about 1008 electrons at typical, so the row is out of reach at every corner with the present shaper, whatever the detector.
+``signoff run signoff/epihold.toml`` on the present netlists gives 1290, 1209 and 1359 electrons at typical, slow_cold and fast_hot, and ``make crossings`` gives 1402 at ``ff_high`` and 1400 at slow_cold with 70 C. ENC with no detector capacitance is 1000, 976 and 1007 electrons, so the row is out of reach at every corner with the present shaper, whatever the detector.
 
 What it would take
 ------------------

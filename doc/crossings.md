@@ -10,47 +10,47 @@ its layout, every other block as its schematic. Do not edit by hand.
 | startup | slow_cold at 70 C | met | startup_current met: 8.9681 uA (at least 5, at most 20) at slow_cold temp=70.0; startup_time met: 0.155 us (at most 20) at slow_cold temp=70.0; 2 values from 0 to 0.155 | `signoff sim signoff/epihold.toml startup --corner slow_cold --at temp=70 --samples 0` |
 | startup | fast_hot at 1.7 V | met | startup_current met: 12.3193 uA (at least 5, at most 20) at fast_hot vdd=1.7; startup_time met: 0.085 us (at most 20) at fast_hot vdd=1.7; 2 values from 0 to 0.085 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --samples 0` |
 | startup | fast_hot at -20 C | met | startup_current met: 10.0519 uA (at least 5, at most 20) at fast_hot temp=-20.0; startup_time met: 0.085 us (at most 20) at fast_hot temp=-20.0; 2 values from 0 to 0.085 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at temp=-20 --samples 0` |
-| startup | fast_hot at 1.7 V and -20 C | met | startup_current met: 9.7412 uA (at least 5, at most 20) at fast_hot temp=-20.0 vdd=1.7; startup_time met: 0.2127 us (at most 20) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0 to 0.2127 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| startup | fast_hot at 1.7 V and -20 C | met | startup_current met: 9.7412 uA (at least 5, at most 20) at fast_hot temp=-20.0 vdd=1.7; startup_time met: 0.2128 us (at most 20) at fast_hot temp=-20.0 vdd=1.7; 2 values from 0 to 0.2128 | `signoff sim signoff/epihold.toml startup --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
 | startup | typical at 1.7 V | met | startup_current met: 9.2996 uA (at least 5, at most 20) at typical vdd=1.7; startup_time met: 0.1718 us (at most 20) at typical vdd=1.7; 2 values from 0 to 0.1718 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.7 --samples 0` |
 | startup | typical at 1.9 V | met | startup_current met: 9.5559 uA (at least 5, at most 20) at typical vdd=1.9; startup_time met: 0.045 us (at most 20) at typical vdd=1.9; 2 values from 0 to 0.045 | `signoff sim signoff/epihold.toml startup --corner typical --at vdd=1.9 --samples 0` |
 | startup | ss_low | met | startup_current met: 9.8798 uA (at least 5, at most 20) at ss_low; startup_time met: 0.3313 us (at most 20) at ss_low; 2 values from 0 to 0.3313 | `signoff sim crossings/crossings.toml startup --corner ss_low --samples 0` |
-| startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1042 us (at most 20) at ff_high; 2 values from 0 to 0.1042 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
-| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 74.4175 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 74.418 to 78.326 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | slow_cold at 70 C | met | stability_csa met: 72.5311 deg (at least 45) at slow_cold temp=70.0; 2 values from 72.531 to 79.453 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
-| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 72.3429 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 72.343 to 77.435 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | fast_hot at -20 C | met | stability_csa met: 74.0953 deg (at least 45) at fast_hot temp=-20.0; 2 values from 74.095 to 77.83 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
-| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 74.2687 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 74.269 to 77.94 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_loop | typical at 1.7 V | met | stability_csa met: 73.6298 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 73.63 to 77.95 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_loop | typical at 1.9 V | met | stability_csa met: 73.3091 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 73.309 to 77.872 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_loop | ss_low | met | stability_csa met: 74.5654 deg (at least 45) at ss_low; 2 values from 74.565 to 78.441 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
-| csa_loop | ff_high | met | stability_csa met: 72.2066 deg (at least 45) at ff_high; 2 values from 72.207 to 77.233 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
-| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.153744 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.178782 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
-| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183467 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160182 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
-| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.144809 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.165256 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.181895 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.139433 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
-| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.19057 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
-| supply_step | slow_cold at 1.9 V | met | supply_rejection met: 1104.81 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 1560.32 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
-| supply_step | fast_hot at 1.7 V | met | supply_rejection met: 1196.67 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | fast_hot at -20 C | met | supply_rejection met: 1064.33 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
-| supply_step | fast_hot at 1.7 V and -20 C | met | supply_rejection met: 1211.18 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| supply_step | typical at 1.7 V | met | supply_rejection met: 1130.21 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| supply_step | typical at 1.9 V | met | supply_rejection met: 994.822 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| supply_step | ss_low | met | supply_rejection met: 1369.47 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
-| supply_step | ff_high | met | supply_rejection met: 964.273 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
-| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5094 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.5014 to 1.5094; return_to_baseline met: 0.0692 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0655 to 0.0692; shaper_headroom met: 245.9 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5574; return_to_baseline met: 0.0976 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0603 to 0.0976; shaper_headroom met: 133.3 mV (at least 100) at slow_cold temp=70.0; 2 values from 133.3 to 134.4 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
-| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9574 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; return_to_baseline met: 0.6789 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.1953 to 0.6789; shaper_headroom met: 118.8 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 118.8 to 119.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | fast_hot at -20 C | met | peaking_time met: 0.9174 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9174 to 0.9214; return_to_baseline met: 0.0315 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0249 to 0.0315; shaper_headroom met: 222.9 mV (at least 100) at fast_hot temp=-20.0; 2 values from 222.9 to 223.4 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
-| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9274 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9274 to 0.9314; return_to_baseline met: 0.04 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0294 to 0.04; shaper_headroom met: 123.4 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 123.4 to 125.5 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| pulse | typical at 1.7 V | met | peaking_time met: 1.2214 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2214 to 1.2242; return_to_baseline met: 0.0608 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0321 to 0.0608; shaper_headroom met: 169.8 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 169.8 to 171.6 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| pulse | typical at 1.9 V | met | peaking_time met: 1.2094 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2094 to 1.2114; return_to_baseline met: 0.025 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.0167 to 0.025; shaper_headroom met: 243.5 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243.5 to 243.8 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| pulse | ss_low | met | peaking_time met: 0.9134 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9134 to 0.9174; return_to_baseline met: 0.0312 % (at most 1) at ss_low; 2 values from 0.0231 to 0.0312; shaper_headroom met: 108.2 mV (at least 100) at ss_low; 2 values from 108.2 to 114.1 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
-| pulse | ff_high | met | peaking_time met: 1.5814 us (at least 0.9, at most 1.6) at ff_high; 2 values from 1.5794 to 1.5814; return_to_baseline met: 0.3636 % (at most 1) at ff_high; 2 values from 0.1383 to 0.3636; shaper_headroom met: 114.8 mV (at least 100) at ff_high; 2 values from 114.8 to 116.2 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
+| startup | ff_high | met | startup_current met: 8.8465 uA (at least 5, at most 20) at ff_high; startup_time met: 0.1043 us (at most 20) at ff_high; 2 values from 0 to 0.1043 | `signoff sim crossings/crossings.toml startup --corner ff_high --samples 0` |
+| csa_loop | slow_cold at 1.9 V | met | stability_csa met: 75.2651 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 75.265 to 78.673 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | slow_cold at 70 C | met | stability_csa met: 73.9676 deg (at least 45) at slow_cold temp=70.0; 2 values from 73.968 to 80.658 | `signoff sim signoff/epihold.toml csa_loop --corner slow_cold --at temp=70 --samples 0` |
+| csa_loop | fast_hot at 1.7 V | met | stability_csa met: 73.7047 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 73.705 to 78.447 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | fast_hot at -20 C | met | stability_csa met: 74.6336 deg (at least 45) at fast_hot temp=-20.0; 2 values from 74.634 to 77.812 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at temp=-20 --samples 0` |
+| csa_loop | fast_hot at 1.7 V and -20 C | met | stability_csa met: 74.6361 deg (at least 45) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 74.636 to 77.773 | `signoff sim signoff/epihold.toml csa_loop --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_loop | typical at 1.7 V | met | stability_csa met: 74.7064 deg (at least 45) at typical vdd=1.7 vdd_input=1.7; 2 values from 74.706 to 78.551 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_loop | typical at 1.9 V | met | stability_csa met: 74.5644 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 2 values from 74.564 to 78.738 | `signoff sim signoff/epihold.toml csa_loop --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_loop | ss_low | met | stability_csa met: 75.1829 deg (at least 45) at ss_low; 2 values from 75.183 to 78.437 | `signoff sim crossings/crossings.toml csa_loop --corner ss_low --samples 0` |
+| csa_loop | ff_high | met | stability_csa met: 73.6854 deg (at least 45) at ff_high; 2 values from 73.685 to 78.376 | `signoff sim crossings/crossings.toml csa_loop --corner ff_high --samples 0` |
+| csa_op | slow_cold at 1.9 V | met | csa_bias_margin met: 0.442733 V (at least 0.15) at slow_cold vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.154433 V (at least 0.136) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | slow_cold at 70 C | met | csa_bias_margin met: 0.300866 V (at least 0.15) at slow_cold temp=70.0; csa_load_margin met: 0.177574 V (at least 0.136) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml csa_op --corner slow_cold --at temp=70 --samples 0` |
+| csa_op | fast_hot at 1.7 V | met | csa_bias_margin met: 0.28908 V (at least 0.15) at fast_hot vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.183515 V (at least 0.136) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | fast_hot at -20 C | met | csa_bias_margin met: 0.429089 V (at least 0.15) at fast_hot temp=-20.0; csa_load_margin met: 0.160845 V (at least 0.136) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at temp=-20 --samples 0` |
+| csa_op | fast_hot at 1.7 V and -20 C | met | csa_bias_margin met: 0.252344 V (at least 0.15) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.145484 V (at least 0.136) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| csa_op | typical at 1.7 V | met | csa_bias_margin met: 0.276458 V (at least 0.15) at typical vdd=1.7 vdd_input=1.7; csa_load_margin met: 0.165735 V (at least 0.136) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| csa_op | typical at 1.9 V | met | csa_bias_margin met: 0.450964 V (at least 0.15) at typical vdd=1.9 vdd_input=1.9; csa_load_margin met: 0.182064 V (at least 0.136) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml csa_op --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| csa_op | ss_low | met | csa_bias_margin met: 0.228272 V (at least 0.15) at ss_low; csa_load_margin met: 0.140018 V (at least 0.136) at ss_low | `signoff sim crossings/crossings.toml csa_op --corner ss_low --samples 0` |
+| csa_op | ff_high | met | csa_bias_margin met: 0.322694 V (at least 0.15) at ff_high; csa_load_margin met: 0.190544 V (at least 0.136) at ff_high | `signoff sim crossings/crossings.toml csa_op --corner ff_high --samples 0` |
+| supply_step | slow_cold at 1.9 V | met | supply_rejection met: 1028.4 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | slow_cold at 70 C | missed | supply_rejection missed: 1630.68 e- (at most 1500) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml supply_step --corner slow_cold --at temp=70 --samples 0` |
+| supply_step | fast_hot at 1.7 V | met | supply_rejection met: 1180.44 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | fast_hot at -20 C | met | supply_rejection met: 956.675 e- (at most 1500) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at temp=-20 --samples 0` |
+| supply_step | fast_hot at 1.7 V and -20 C | met | supply_rejection met: 1086.49 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| supply_step | typical at 1.7 V | met | supply_rejection met: 1058.99 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| supply_step | typical at 1.9 V | met | supply_rejection met: 966.6 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml supply_step --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| supply_step | ss_low | met | supply_rejection met: 1222.56 e- (at most 1500) at ss_low | `signoff sim crossings/crossings.toml supply_step --corner ss_low --samples 0` |
+| supply_step | ff_high | met | supply_rejection met: 962.817 e- (at most 1500) at ff_high | `signoff sim crossings/crossings.toml supply_step --corner ff_high --samples 0` |
+| pulse | slow_cold at 1.9 V | met | peaking_time met: 1.5074 us (at least 0.9, at most 1.6) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 1.5014 to 1.5074; return_to_baseline met: 0.0441 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9; 2 values from 0.0439 to 0.0441; shaper_headroom met: 246.9 mV (at least 100) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | slow_cold at 70 C | met | peaking_time met: 1.5574 us (at least 0.9, at most 1.6) at slow_cold temp=70.0; 2 values from 1.5534 to 1.5574; return_to_baseline met: 0.0953 % (at most 1) at slow_cold temp=70.0; 2 values from 0.0614 to 0.0953; shaper_headroom met: 123.5 mV (at least 100) at slow_cold temp=70.0; 2 values from 123.5 to 124.6 | `signoff sim signoff/epihold.toml pulse --corner slow_cold --at temp=70 --samples 0` |
+| pulse | fast_hot at 1.7 V | met | peaking_time met: 0.9554 us (at least 0.9, at most 1.6) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.9554 to 0.9574; return_to_baseline met: 0.7032 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 0.1995 to 0.7032; shaper_headroom met: 121.9 mV (at least 100) at fast_hot vdd=1.7 vdd_input=1.7; 2 values from 121.9 to 122.8 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | fast_hot at -20 C | met | peaking_time met: 0.9154 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0; 2 values from 0.9154 to 0.9194; return_to_baseline met: 0.0057 % (at most 1) at fast_hot temp=-20.0; 2 values from 0.0014 to 0.0057; shaper_headroom met: 234.9 mV (at least 100) at fast_hot temp=-20.0; 2 values from 234.9 to 235.6 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at temp=-20 --samples 0` |
+| pulse | fast_hot at 1.7 V and -20 C | met | peaking_time met: 0.9272 us (at least 0.9, at most 1.6) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.9272 to 0.9314; return_to_baseline met: 0.1172 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 0.0278 to 0.1172; shaper_headroom met: 139.6 mV (at least 100) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; 2 values from 139.6 to 165.1 | `signoff sim signoff/epihold.toml pulse --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| pulse | typical at 1.7 V | met | peaking_time met: 1.2214 us (at least 0.9, at most 1.6) at typical vdd=1.7 vdd_input=1.7; 2 values from 1.2214 to 1.2234; return_to_baseline met: 0.0894 % (at most 1) at typical vdd=1.7 vdd_input=1.7; 2 values from 0.0284 to 0.0894; shaper_headroom met: 187.2 mV (at least 100) at typical vdd=1.7 vdd_input=1.7; 2 values from 187.2 to 190 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| pulse | typical at 1.9 V | met | peaking_time met: 1.2094 us (at least 0.9, at most 1.6) at typical vdd=1.9 vdd_input=1.9; 2 values from 1.2094 to 1.2114; return_to_baseline met: 0.0175 % (at most 1) at typical vdd=1.9 vdd_input=1.9; 2 values from 0.0097 to 0.0175; shaper_headroom met: 243 mV (at least 100) at typical vdd=1.9 vdd_input=1.9; 2 values from 243 to 243.4 | `signoff sim signoff/epihold.toml pulse --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| pulse | ss_low | met | peaking_time met: 0.9132 us (at least 0.9, at most 1.6) at ss_low; 2 values from 0.9132 to 0.9174; return_to_baseline met: 0.02 % (at most 1) at ss_low; 2 values from 0.003 to 0.02; shaper_headroom met: 105.7 mV (at least 100) at ss_low; 2 values from 105.7 to 115.7 | `signoff sim crossings/crossings.toml pulse --corner ss_low --samples 0` |
+| pulse | ff_high | met | peaking_time met: 1.5794 us (at least 0.9, at most 1.6) at ff_high; return_to_baseline met: 0.3545 % (at most 1) at ff_high; 2 values from 0.1342 to 0.3545; shaper_headroom met: 116.7 mV (at least 100) at ff_high; 2 values from 116.7 to 117.9 | `signoff sim crossings/crossings.toml pulse --corner ff_high --samples 0` |
 | shaper_loops | slow_cold at 1.9 V | met | stability_shaper met: 86.3011 deg (at least 45) at slow_cold vdd=1.9 vdd_input=1.9; 3 values from 86.301 to 132.13 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
 | shaper_loops | slow_cold at 70 C | met | stability_shaper met: 80.209 deg (at least 45) at slow_cold temp=70.0; 3 values from 80.209 to 130.49 | `signoff sim signoff/epihold.toml shaper_loops --corner slow_cold --at temp=70 --samples 0` |
 | shaper_loops | fast_hot at 1.7 V | met | stability_shaper met: 70.6249 deg (at least 45) at fast_hot vdd=1.7 vdd_input=1.7; 3 values from 70.625 to 124.4 | `signoff sim signoff/epihold.toml shaper_loops --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
@@ -60,24 +60,24 @@ its layout, every other block as its schematic. Do not edit by hand.
 | shaper_loops | typical at 1.9 V | met | stability_shaper met: 77.8432 deg (at least 45) at typical vdd=1.9 vdd_input=1.9; 3 values from 77.843 to 127.98 | `signoff sim signoff/epihold.toml shaper_loops --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
 | shaper_loops | ss_low | met | stability_shaper met: 75.0269 deg (at least 45) at ss_low; 3 values from 75.027 to 122.73 | `signoff sim crossings/crossings.toml shaper_loops --corner ss_low --samples 0` |
 | shaper_loops | ff_high | met | stability_shaper met: 80.2007 deg (at least 45) at ff_high; 3 values from 80.201 to 130.87 | `signoff sim crossings/crossings.toml shaper_loops --corner ff_high --samples 0` |
-| noise | slow_cold at 1.9 V | met | noise met: 1201.87 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1201.87 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | slow_cold at 70 C | met | noise met: 1399.03 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1399.03 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
-| noise | fast_hot at 1.7 V | met | noise met: 1386 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1386 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | fast_hot at -20 C | met | noise met: 1175.05 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1175.05 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
-| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1186.6 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1186.6 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| noise | typical at 1.7 V | met | noise met: 1302.04 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1302.04 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| noise | typical at 1.9 V | met | noise met: 1289.61 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1289.61 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| noise | ss_low | met | noise met: 1183.61 e- (at most 1500) at ss_low; noise_stretch missed: 1183.61 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
-| noise | ff_high | met | noise met: 1405.08 e- (at most 1500) at ff_high; noise_stretch missed: 1405.08 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
-| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.47301, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
-| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.4567, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45,  | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
-| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45257, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2318, error_large_mv=-1.724, error_top_mv=-3.564, error_mv=3.564, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.683, lag_top_mv=-3.714, read_step_none_mv=0.3125, read_step_small_mv=0.4989, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.7 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
-| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39054, out_small=0.39822, out_large=1.3103, out_top=1.4023, hold_none=0.39018, hold_small=0.39784, hold_large=1.3083, hold_top=1.4004, vref_level=0.4674, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015657, bias=1.0052e-05, error_none_mv=0.5355, error_small_mv=0.2246, error_large_mv=-1.044, error_top_mv=-1.194, error_mv=1.194, lag_none_mv=0.1774, lag_small_mv=-0.1635, lag_large_mv=-3.012, lag_top_mv=-3.077, read_step_none_mv=0.3581, read_step_small_mv=0.3881, read_step_large_mv=1.968, read_step_top_mv=1.883, lag_mv=- | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
-| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39081, out_small=0.39848, out_large=1.3102, out_top=1.4016, hold_none=0.3904, hold_small=0.39807, hold_large=1.3085, hold_top=1.4002, vref_level=0.43235, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014825, bias=9.7412e-06, error_none_mv=0.8076, error_small_mv=0.4826, error_large_mv=-1.146, error_top_mv=-1.925, error_mv=1.925, lag_none_mv=0.4031, lag_small_mv=0.0745, lag_large_mv=-2.864, lag_top_mv=-3.239, read_step_none_mv=0.4045, read_step_small_mv=0.4081, read_step_large_mv=1.718, read_step_top_mv=1.314, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
-| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39073, out_small=0.39847, out_large=1.209, out_top=1.2908, hold_none=0.39033, hold_small=0.39809, hold_large=1.2074, hold_top=1.2893, vref_level=0.44426, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014299, bias=9.2996e-06, error_none_mv=0.7283, error_small_mv=0.4676, error_large_mv=-0.952, error_top_mv=-1.18, error_mv=1.18, lag_none_mv=0.3339, lag_small_mv=0.0925, lag_large_mv=-2.624, lag_top_mv=-2.683, read_step_none_mv=0.3944, read_step_small_mv=0.3751, read_step_large_mv=1.672, read_step_top_mv=1.503, lag_mv=-2.683, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
-| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39053, out_small=0.39827, out_large=1.209, out_top=1.291, hold_none=0.39015, hold_small=0.3979, hold_large=1.2072, hold_top=1.2892, vref_level=0.47924, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014997, bias=9.5559e-06, error_none_mv=0.5259, error_small_mv=0.2697, error_large_mv=-0.97, error_top_mv=-1.073, error_mv=1.073, lag_none_mv=0.1535, lag_small_mv=-0.0956, lag_large_mv=-2.769, lag_top_mv=-2.828, read_step_none_mv=0.3724, read_step_small_mv=0.3653, read_step_large_mv=1.799, read_step_top_mv=1.755, lag_mv=-2.828, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
-| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39123, out_small=0.3991, out_large=1.3107, out_top=1.402, hold_none=0.39079, hold_small=0.39869, hold_large=1.3089, hold_top=1.4008, vref_level=0.44469, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014972, bias=9.8798e-06, error_none_mv=1.2324, error_small_mv=1.1015, error_large_mv=-0.633, error_top_mv=-1.432, error_mv=1.432, lag_none_mv=0.7904, lag_small_mv=0.6923, lag_large_mv=-2.486, lag_top_mv=-2.686, read_step_none_mv=0.442, read_step_small_mv=0.4092, read_step_large_mv=1.853, read_step_top_mv=1.254, lag_mv=-2.686, read_step | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
-| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39018, out_small=0.39782, out_large=1.124, out_top=1.1978, hold_none=0.3902, hold_small=0.39758, hold_large=1.1224, hold_top=1.1963, vref_level=0.44437, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.0001377, bias=8.8465e-06, error_none_mv=0.1799, error_small_mv=-0.1754, error_large_mv=-1.409, error_top_mv=-1.514, error_mv=1.514, lag_none_mv=0.2036, lag_small_mv=-0.4228, lag_large_mv=-3.049, lag_top_mv=-3.096, read_step_none_mv=-0.0237, read_step_small_mv=0.2474, read_step_large_mv=1.64, read_step_top_mv=1.582, lag_mv=-3.096, read_s | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
+| noise | slow_cold at 1.9 V | met | noise met: 1195.7 e- (at most 1500) at slow_cold vdd=1.9 vdd_input=1.9; noise_stretch missed: 1195.7 e- (at most 1000) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | slow_cold at 70 C | met | noise met: 1400.04 e- (at most 1500) at slow_cold temp=70.0; noise_stretch missed: 1400.04 e- (at most 1000) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml noise --corner slow_cold --at temp=70 --samples 0` |
+| noise | fast_hot at 1.7 V | met | noise met: 1382.25 e- (at most 1500) at fast_hot vdd=1.7 vdd_input=1.7; noise_stretch missed: 1382.25 e- (at most 1000) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | fast_hot at -20 C | met | noise met: 1168.54 e- (at most 1500) at fast_hot temp=-20.0; noise_stretch missed: 1168.54 e- (at most 1000) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at temp=-20 --samples 0` |
+| noise | fast_hot at 1.7 V and -20 C | met | noise met: 1181.35 e- (at most 1500) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7; noise_stretch missed: 1181.35 e- (at most 1000) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| noise | typical at 1.7 V | met | noise met: 1297.02 e- (at most 1500) at typical vdd=1.7 vdd_input=1.7; noise_stretch missed: 1297.02 e- (at most 1000) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| noise | typical at 1.9 V | met | noise met: 1283.9 e- (at most 1500) at typical vdd=1.9 vdd_input=1.9; noise_stretch missed: 1283.9 e- (at most 1000) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml noise --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| noise | ss_low | met | noise met: 1178.57 e- (at most 1500) at ss_low; noise_stretch missed: 1178.57 e- (at most 1000) at ss_low | `signoff sim crossings/crossings.toml noise --corner ss_low --samples 0` |
+| noise | ff_high | met | noise met: 1402.1 e- (at most 1500) at ff_high; noise_stretch missed: 1402.1 e- (at most 1000) at ff_high | `signoff sim crossings/crossings.toml noise --corner ff_high --samples 0` |
+| pd_error | slow_cold at 1.9 V | figures only | pd_error slow_cold vdd=1.9: out_none=0.39078, out_small=0.39864, out_large=1.1248, out_top=1.1986, hold_none=0.39033, hold_small=0.39827, hold_large=1.1236, hold_top=1.1975, vref_level=0.46267, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00011401, bias=7.3048e-06, error_none_mv=0.784, error_small_mv=0.6426, error_large_mv=-0.634, error_top_mv=-0.738, error_mv=0.784, lag_none_mv=0.3301, lag_small_mv=0.268, lag_large_mv=-1.848, lag_top_mv=-1.896, read_step_none_mv=0.4539, read_step_small_mv=0.3746, read_step_large_mv=1.214, read_step_top_mv=1.158, lag_mv=-1.89 | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at vdd=1.9 --samples 0` |
+| pd_error | slow_cold at 70 C | figures only | pd_error slow_cold temp=70.0: out_none=0.39074, out_small=0.3985, out_large=1.1246, out_top=1.1984, hold_none=0.39033, hold_small=0.39812, hold_large=1.123, hold_top=1.1969, vref_level=0.46028, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.00013896, bias=8.9681e-06, error_none_mv=0.7427, error_small_mv=0.5033, error_large_mv=-0.855, error_top_mv=-0.979, error_mv=0.979, lag_none_mv=0.3337, lag_small_mv=0.1193, lag_large_mv=-2.45, lag_top_mv=-2.444, read_step_none_mv=0.409, read_step_small_mv=0.384, read_step_large_mv=1.595, read_step_top_mv=1.465, lag_mv=-2.45, | `signoff sim signoff/epihold.toml pd_error --corner slow_cold --at temp=70 --samples 0` |
+| pd_error | fast_hot at 1.7 V | figures only | pd_error fast_hot vdd=1.7: out_none=0.39067, out_small=0.39823, out_large=1.3096, out_top=1.3999, hold_none=0.39036, hold_small=0.39773, hold_large=1.3077, hold_top=1.3998, vref_level=0.45556, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00019021, bias=1.2319e-05, error_none_mv=0.6743, error_small_mv=0.2319, error_large_mv=-1.725, error_top_mv=-3.567, error_mv=3.567, lag_none_mv=0.3618, lag_small_mv=-0.2671, lag_large_mv=-3.684, lag_top_mv=-3.717, read_step_none_mv=0.3125, read_step_small_mv=0.499, read_step_large_mv=1.959, read_step_top_mv=0.15, lag_mv=-3.71 | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --samples 0` |
+| pd_error | fast_hot at -20 C | figures only | pd_error fast_hot temp=-20.0: out_none=0.39054, out_small=0.39822, out_large=1.3103, out_top=1.4023, hold_none=0.39018, hold_small=0.39784, hold_large=1.3083, hold_top=1.4004, vref_level=0.45621, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00015657, bias=1.0052e-05, error_none_mv=0.5355, error_small_mv=0.2246, error_large_mv=-1.044, error_top_mv=-1.194, error_mv=1.194, lag_none_mv=0.1774, lag_small_mv=-0.1635, lag_large_mv=-3.012, lag_top_mv=-3.077, read_step_none_mv=0.3581, read_step_small_mv=0.3881, read_step_large_mv=1.968, read_step_top_mv=1.883, lag_mv= | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at temp=-20 --samples 0` |
+| pd_error | fast_hot at 1.7 V and -20 C | figures only | pd_error fast_hot temp=-20.0 vdd=1.7: out_none=0.39081, out_small=0.39848, out_large=1.3102, out_top=1.4016, hold_none=0.3904, hold_small=0.39807, hold_large=1.3085, hold_top=1.4002, vref_level=0.42037, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014825, bias=9.7412e-06, error_none_mv=0.8076, error_small_mv=0.4826, error_large_mv=-1.146, error_top_mv=-1.922, error_mv=1.922, lag_none_mv=0.4031, lag_small_mv=0.0745, lag_large_mv=-2.864, lag_top_mv=-3.236, read_step_none_mv=0.4045, read_step_small_mv=0.4081, read_step_large_mv=1.718, read_step_top_mv=1.314, l | `signoff sim signoff/epihold.toml pd_error --corner fast_hot --at vdd=1.7 --at temp=-20 --samples 0` |
+| pd_error | typical at 1.7 V | figures only | pd_error typical vdd=1.7: out_none=0.39073, out_small=0.39847, out_large=1.209, out_top=1.2908, hold_none=0.39033, hold_small=0.39809, hold_large=1.2074, hold_top=1.2893, vref_level=0.44023, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014299, bias=9.2996e-06, error_none_mv=0.7283, error_small_mv=0.4676, error_large_mv=-0.951, error_top_mv=-1.18, error_mv=1.18, lag_none_mv=0.3339, lag_small_mv=0.0925, lag_large_mv=-2.623, lag_top_mv=-2.683, read_step_none_mv=0.3944, read_step_small_mv=0.3751, read_step_large_mv=1.672, read_step_top_mv=1.503, lag_mv=-2.683, rea | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.7 --samples 0` |
+| pd_error | typical at 1.9 V | figures only | pd_error typical vdd=1.9: out_none=0.39053, out_small=0.39827, out_large=1.209, out_top=1.291, hold_none=0.39015, hold_small=0.3979, hold_large=1.2072, hold_top=1.2892, vref_level=0.47599, peak_none=0.39, peak_small=0.398, peak_large=1.21, peak_top=1.292, supply=-0.00014997, bias=9.5559e-06, error_none_mv=0.5259, error_small_mv=0.2697, error_large_mv=-0.968, error_top_mv=-1.073, error_mv=1.073, lag_none_mv=0.1535, lag_small_mv=-0.0956, lag_large_mv=-2.767, lag_top_mv=-2.828, read_step_none_mv=0.3724, read_step_small_mv=0.3653, read_step_large_mv=1.799, read_step_top_mv=1.755, lag_mv=-2.828, re | `signoff sim signoff/epihold.toml pd_error --corner typical --at vdd=1.9 --samples 0` |
+| pd_error | ss_low | figures only | pd_error ss_low: out_none=0.39123, out_small=0.3991, out_large=1.3107, out_top=1.402, hold_none=0.39079, hold_small=0.39869, hold_large=1.3089, hold_top=1.4008, vref_level=0.4346, peak_none=0.39, peak_small=0.398, peak_large=1.3113, peak_top=1.4035, supply=-0.00014972, bias=9.8798e-06, error_none_mv=1.2324, error_small_mv=1.1015, error_large_mv=-0.633, error_top_mv=-1.437, error_mv=1.437, lag_none_mv=0.7904, lag_small_mv=0.6923, lag_large_mv=-2.486, lag_top_mv=-2.691, read_step_none_mv=0.442, read_step_small_mv=0.4092, read_step_large_mv=1.853, read_step_top_mv=1.254, lag_mv=-2.691, read_step_ | `signoff sim crossings/crossings.toml pd_error --corner ss_low --samples 0` |
+| pd_error | ff_high | figures only | pd_error ff_high: out_none=0.39018, out_small=0.39782, out_large=1.124, out_top=1.1978, hold_none=0.3902, hold_small=0.39758, hold_large=1.1224, hold_top=1.1963, vref_level=0.44614, peak_none=0.39, peak_small=0.398, peak_large=1.1254, peak_top=1.1993, supply=-0.0001377, bias=8.8465e-06, error_none_mv=0.1799, error_small_mv=-0.1754, error_large_mv=-1.409, error_top_mv=-1.513, error_mv=1.513, lag_none_mv=0.2036, lag_small_mv=-0.4228, lag_large_mv=-3.049, lag_top_mv=-3.095, read_step_none_mv=-0.0237, read_step_small_mv=0.2474, read_step_large_mv=1.64, read_step_top_mv=1.582, lag_mv=-3.095, read_s | `signoff sim crossings/crossings.toml pd_error --corner ff_high --samples 0` |
 | pd_loop | slow_cold at 1.9 V | met | stability_peak_detector met: 58.09 deg (at least 45) at slow_cold vdd=1.9; 5 values from 58.09 to 84.565 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at vdd=1.9 --samples 0` |
 | pd_loop | slow_cold at 70 C | met | stability_peak_detector met: 61.5642 deg (at least 45) at slow_cold temp=70.0; 5 values from 61.564 to 80.241 | `signoff sim signoff/epihold.toml pd_loop --corner slow_cold --at temp=70 --samples 0` |
 | pd_loop | fast_hot at 1.7 V | met | stability_peak_detector met: 60.4107 deg (at least 45) at fast_hot vdd=1.7; 5 values from 60.411 to 78.045 | `signoff sim signoff/epihold.toml pd_loop --corner fast_hot --at vdd=1.7 --samples 0` |
@@ -87,14 +87,14 @@ its layout, every other block as its schematic. Do not edit by hand.
 | pd_loop | typical at 1.9 V | met | stability_peak_detector met: 59.1526 deg (at least 45) at typical vdd=1.9; 5 values from 59.153 to 82.539 | `signoff sim signoff/epihold.toml pd_loop --corner typical --at vdd=1.9 --samples 0` |
 | pd_loop | ss_low | met | stability_peak_detector met: 49.1712 deg (at least 45) at ss_low; 5 values from 49.171 to 74.786 | `signoff sim crossings/crossings.toml pd_loop --corner ss_low --samples 0` |
 | pd_loop | ff_high | met | stability_peak_detector met: 60.5257 deg (at least 45) at ff_high; 5 values from 60.526 to 83.198 | `signoff sim crossings/crossings.toml pd_loop --corner ff_high --samples 0` |
-| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0609 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0401 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
-| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.4905 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.061 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
-| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.0642 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
-| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0437 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
-| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0412 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
-| linearity | ss_low | met | inl_low_gain met: 0.0636 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
-| linearity | ff_high | met | inl_low_gain met: 0.0736 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
-| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5254 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5174 to 1.5254; return_to_baseline met: 0.0771 % (at most 1) at slow_cold; 2 values from 0.0718 to 0.0771; shaper_headroom met: 194.2 mV (at least 100) at slow_cold; 2 values from 194.2 to 194.3; baseline over samples: 0.3705 to 0.4002 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
-| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9454 us (at least 0.9, at most 1.6) at fast_hot; return_to_baseline met: 0.1036 % (at most 1) at fast_hot; 2 values from 0.0229 to 0.1036; shaper_headroom met: 150.8 mV (at least 100) at fast_hot; 2 values from 150.8 to 152.4; baseline over samples: 0.3741 to 0.4016 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
+| linearity | slow_cold at 1.9 V | met | inl_low_gain met: 0.0506 % (at most 1) at slow_cold vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | slow_cold at 70 C | met | inl_low_gain met: 0.0366 % (at most 1) at slow_cold temp=70.0 | `signoff sim signoff/epihold.toml linearity --corner slow_cold --at temp=70 --samples 0` |
+| linearity | fast_hot at 1.7 V | met | inl_low_gain met: 0.5143 % (at most 1) at fast_hot vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | fast_hot at -20 C | met | inl_low_gain met: 0.0362 % (at most 1) at fast_hot temp=-20.0 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at temp=-20 --samples 0` |
+| linearity | fast_hot at 1.7 V and -20 C | met | inl_low_gain met: 0.14 % (at most 1) at fast_hot temp=-20.0 vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner fast_hot --at vdd=1.7 --at vdd_input=1.7 --at temp=-20 --samples 0` |
+| linearity | typical at 1.7 V | met | inl_low_gain met: 0.0351 % (at most 1) at typical vdd=1.7 vdd_input=1.7 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.7 --at vdd_input=1.7 --samples 0` |
+| linearity | typical at 1.9 V | met | inl_low_gain met: 0.0323 % (at most 1) at typical vdd=1.9 vdd_input=1.9 | `signoff sim signoff/epihold.toml linearity --corner typical --at vdd=1.9 --at vdd_input=1.9 --samples 0` |
+| linearity | ss_low | met | inl_low_gain met: 0.0553 % (at most 1) at ss_low | `signoff sim crossings/crossings.toml linearity --corner ss_low --samples 0` |
+| linearity | ff_high | met | inl_low_gain met: 0.0814 % (at most 1) at ff_high | `signoff sim crossings/crossings.toml linearity --corner ff_high --samples 0` |
+| pulse | slow_cold, 16 samples | met | peaking_time met: 1.5254 us (at least 0.9, at most 1.6) at slow_cold; 2 values from 1.5174 to 1.5254; return_to_baseline met: 0.0489 % (at most 1) at slow_cold; 2 values from 0.0452 to 0.0489; shaper_headroom met: 237.2 mV (at least 100) at slow_cold; 2 values from 237.2 to 237.3; baseline over samples: 0.3695 to 0.4193 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner slow_cold --samples 16` |
+| pulse | fast_hot, 16 samples | met | peaking_time met: 0.9434 us (at least 0.9, at most 1.6) at fast_hot; 2 values from 0.9434 to 0.9454; return_to_baseline met: 0.0929 % (at most 1) at fast_hot; 2 values from 0.0199 to 0.0929; shaper_headroom met: 153.3 mV (at least 100) at fast_hot; 2 values from 153.3 to 154.8; baseline over samples: 0.3725 to 0.4321 V in 32 values | `signoff sim signoff/epihold.toml pulse --corner fast_hot --samples 16` |
