@@ -73,11 +73,7 @@ foreach select 0 1
 
   * Report figures
   * At 1 Hz the discharge resistor returns all of the output, so the loop gain is the open-loop gain.
-  * Take the crossing's phase modulo a full turn. With the idle level shifted, the return ratio
-  * turns once through a full circle below 10 kHz, although the closed-loop transimpedance from
-  * in to out stays a single pole there, so the unwrapped phase can stand 360 degrees high.
-  let phase_turns = ceil(phase_cross/360)
-  let phase_margin_deg = 180 + phase_cross - 360*phase_turns
+  let phase_margin_deg = 180 + phase_cross
   let crossover_mhz = crossover/1e6
   let open_loop_gain_db = 20*log10(gain_dc)
   echo phase_margin_deg = $&phase_margin_deg

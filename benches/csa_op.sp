@@ -41,6 +41,11 @@ let csa_input_ua = -1e6 * i(vsupply_input)
 let idle_out_v = v(out)
 let idle_in_v = v(in)
 
+* lowest output, where node B reaches the NMOS cascode's edge or the sink its own
+let floor_cascode = v(xcsa.fold) + @m.xcsa.xcascode_n.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xcsa.xfollower.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let floor_sink = @m.xcsa.xfollower_sink.msky130_fd_pr__nfet_01v8[vdsat]
+let floor_v = (floor_cascode + floor_sink + abs(floor_cascode - floor_sink)) / 2
+
 * report figures
 echo "pcas_sink_margin_v = $&pcas_sink"
 echo "pref_sink_margin_v = $&pref_sink"
@@ -53,5 +58,6 @@ echo "csa_vdd_ua = $&csa_vdd_ua"
 echo "csa_input_ua = $&csa_input_ua"
 echo "idle_out_v = $&idle_out_v"
 echo "idle_in_v = $&idle_in_v"
+echo "floor_v = $&floor_v"
 .endc
 .end

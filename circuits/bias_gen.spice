@@ -50,11 +50,8 @@ xrw_gnd vsum vss vss sky130_fd_pr__res_high_po w=0.35 l=1119 ; 1.1 Mohm
 * vref sets every shaper input, and the stage-1 noise gain rises to Cpz/C1 above 150 kHz, so
 * the core's noise must be gone well below the shaping band. vref feeds only gates, so the
 * 5 Mohm drops nothing.
-* The capacitor is sized for supply steps rather than for the corner. The copy network on stage
-* 1's reference returns about 40 fC per millivolt of a step on vdd_input into vref, and the
-* shaper's baseline follows vref. One 2 Mohm section would have kept the 400 us time constant,
-* but it gave up to 32 electrons more bias noise at fast_hot and at slow_cold with 70 C, so vref
-* now settles after power-up with a time constant of 1.2 ms.
+* Size the capacitor for supply steps, because stage 1's copy network returns about 40 fC per
+* millivolt on vdd_input into vref. vref then settles with 1.2 ms after power-up.
 xrf0 vsum vref_1 vss sky130_fd_pr__res_high_po w=0.35 l=2500 ; two of 2.5 Mohm with 240 pF, 1.2 ms
 xrf1 vref_1 vref vss sky130_fd_pr__res_high_po w=0.35 l=2500
 xcf0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 132 units, about 240 pF

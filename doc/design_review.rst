@@ -216,7 +216,7 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
    * - F2
      - The output idles at the input's level, so a larger step runs into the follower's floor at slow_cold, where the input's level is lowest.
      - high
-     - Not kept. A level shift that placed the idle level at the top of node B's range, set by a copy loop from replicas of the output stage and the input device, was built and removed again (N2, ``doc/failures/csa-idle-level-shift.rst``). The step stays at 0.30 V (N1), which fits below the input's level at every corner.
+     - Not kept. A level shift that placed the idle level at the top of node B's range, set by a copy loop from replicas of the output stage and the input device, was built and removed again (N2, ``doc/failures/csa-idle-level-shift.rst``). The step stays at 0.30 V (N1). The 30 us train holds it within 1% at the three corners (0.20, 0.06 and 0.60%), and misses at four crossings with 1.7 V (README, ``signoff/pending``).
      - ``pulse_train`` at slow_cold (runs in CI) and ``csa_op`` at the corners, which now prints ``idle_out_v`` and ``idle_in_v``.
    * - F4
      - The 1000-electron budget did not close, and power was already near its cap.
@@ -252,7 +252,7 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
      - Node B's range at fast_hot is 0.37 V, from the NMOS cascode's edge above the fold node (1.03 V, one PTAT drop above the fold sink's 0.6 V degeneration) to the PMOS cascode's edge. A 0.41 V step compressed the high-gain full-scale pulse by 8% there and left a 0.8% tail, and at fast_hot with 1.7 V the present step is compressed by about 5% in high gain.
      - high
      - Not fixed. The step stays at 0.30 V (``doc/failures/csa-step-fast-hot-floor.rst``). A fold bias whose drop does not rise with temperature, and wider cascodes, are needed before the step can grow.
-     - ``pulse`` at fast_hot with 1.7 V (``doc/crossings.md``), where return is 0.70% against 0.66% before, because the follower's lower current takes a few millivolts of node B's room.
+     - ``pulse`` at fast_hot with 1.7 V (``doc/crossings.md``), where return is 0.70% against 0.66% before, because the follower's lower current takes a few millivolts of node B's room. ``pulse_train`` at the crossings (table in the README): 2.13% at fast_hot with 1.7 V and 2.18% at ``ff_high``, listed in ``signoff/pending``.
    * - N2
      - With the output idling near the top of node B's range, the PMOS cascode's lost output resistance lowers the loop gain on small signals, and the peak ratio went to 0.31% at slow_cold and 0.50% at fast_hot against 0.3%.
      - high

@@ -119,6 +119,25 @@ The amplifier's currents come from `make bench BENCH=csa_op` (`csa_input_ua`, `c
 
 Full-scale events pile up at the amplifier's output, which recovers with a 20 us time constant (25 us at slow_cold). At slow_cold a train of six full-scale events 30 us apart holds the last one within 0.06% of full scale of the first, with the amplifier's output down to 0.25 V (`signoff run signoff/epihold.toml`). At 20 us apart the last one reads 1.07% low, with the output down to 0.16 V (`signoff sim signoff/epihold.toml pulse_train --corner slow_cold --at spacing=20e-6`), so 20 us is too close for full-scale events. The `pulse_train` bench holds the 30 us spacing at slow_cold.
 
+The amplifier's output idles at the input's level, one source-gate drop under `vdd_input`, and a full-scale charge moves it down by Q/Cf, 0.30 V at typical MIM (about 0.27 V at high MIM and 0.34 V at low MIM). Its lowest usable level is set by node B meeting the NMOS cascode's edge above the fold node, or by the follower's sink, whichever is higher. The table gives the idle level and that floor from `csa_op` (`floor_v`, an operating-point estimate of where compression starts) and the lowest output and the last event's error in the 30 us train of six full-scale low-gain events (`pulse_train`), at every corner and crossing. Each figure comes from `signoff sim signoff/epihold.toml BENCH --corner C` with the crossing's `--at` settings, or `signoff sim crossings/crossings.toml BENCH --corner C` for `ss_low` and `ff_high`.
+
+| Corner or crossing | Idle (V) | Floor (V) | Lowest in the train (V) | Room below the lowest (V) | Train error (%) |
+|---|---|---|---|---|---|
+| typical | 0.831 | 0.433 | 0.447 | 0.014 | 0.20 |
+| slow_cold | 0.640 | 0.191 | 0.253 | 0.062 | 0.06 |
+| fast_hot | 1.010 | 0.684 | 0.623 | -0.061 | 0.60 |
+| slow_cold at 1.9 V | 0.839 | 0.207 | 0.451 | 0.244 | 0.04 |
+| slow_cold at 70 C | 0.802 | 0.463 | 0.416 | -0.047 | 0.73 |
+| fast_hot at 1.7 V | 0.814 | 0.596 | 0.438 | -0.158 | 2.13 |
+| fast_hot at -20 C | 0.853 | 0.362 | 0.460 | 0.098 | 0.00 |
+| fast_hot at 1.7 V and -20 C | 0.654 | 0.340 | 0.268 | -0.072 | 1.07 |
+| typical at 1.7 V | 0.732 | 0.417 | 0.352 | -0.065 | 1.03 |
+| typical at 1.9 V | 0.931 | 0.445 | 0.545 | 0.100 | 0.02 |
+| ss_low | 0.624 | 0.221 | 0.236 | 0.015 | 0.29 |
+| ff_high | 0.833 | 0.599 | 0.452 | -0.147 | 2.18 |
+
+Where the lowest level falls under the floor estimate, the amplifier runs short of loop gain at the bottom of the train, and at 1.7 V with fast or hot devices the last event reads 1.03 to 2.18% low. The channel before this release read 2.08% at `ff_high` and 0.96% at typical with 1.7 V in the same bench (with a 150 uA follower sink), so the shortfall comes from the fold node's PTAT level (`doc/design_review.rst`, N1), and it is listed in `signoff/pending`. The stated spacing of 30 us holds at the three corners.
+
 The amplifier's bias filters end near 500 Hz and vref's filter near 130 Hz, so the channel needs several milliseconds after power-up. Full function means the amplifier's output and vref within 1 mV of their final levels and the supply currents within 1% of their final values, after a 10 us supply ramp (`make powerup`, which ramps the bias generator and the amplifier; the shaper's load on vref is not in that bench). vref sets the time at every corner, and the amplifier alone is ready after 2.8, 3.5 and 2.3 ms.
 
 ## Layout
