@@ -227,7 +227,7 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
      - With an idle shift, a low-gain capacitor parked on ``out`` would carry the shift onto the input at a change to low gain.
      - medium
      - With no shift the plate stays parked on ``out``, which is at the input's level. The shifted version parked it on the shifted node, and the gain change bench read 0.004% of full scale there too.
-     - ``gain_change`` (runs in CI, own row at most 1%): half of low-gain full scale 5 us after a change from high to low gain against the same event before the change. It also prints ``change_glitch_pct``, the shaper's disturbance from the change itself, about 5% of full scale below the baseline for a few microseconds, with no trigger.
+     - ``gain_change`` (runs in CI, own row at most 1%): half of low-gain full scale 5 us after a change from high to low gain against the same event before the change. It also prints ``change_glitch_pct``, the shaper's disturbance from the change itself, below the baseline for a few microseconds, with no trigger: 2.3 to 8.0% of full scale at the three corners, 55 us after a full-scale high-gain event, and more if the change comes sooner.
    * - G1
      - The step must be sized from the largest excursion in range, the 30 us train at slow_cold, not from 110% alone.
      - high
@@ -258,3 +258,21 @@ The plan for the test input, the polarity pin and a 1000-electron channel was re
      - high
      - The level shift was removed (F2).
      - ``model`` at the corners (runs in CI): ``peak_ratio`` 0.067, 0.161 and 0.183% on the final netlists.
+
+Findings of a reading of the user documents
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - U1
+     - The datasheet omitted ``out``'s 2 pF load, the peak detector's own noise, the gain-change step's growth with the last event, and the 30 us misses at 1.7 V.
+     - medium
+     - Stated in both documents.
+     - ``gain_change`` at the corners.

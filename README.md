@@ -75,7 +75,7 @@ ENC grows with the detector's capacitance about as a line, 1000 electrons plus 3
 | vdd, vss | supply | 1.8 V and ground |
 | vdd_input | supply | 1.8 V for the amplifier's input device, and the detector's AC return; keep it quiet against vss |
 | in | analog in | strip, DC-coupled to the amplifier's gate |
-| out | analog out | held peak, valid while `valid` is high, drives 2 pF |
+| out | analog out | held peak, valid while `valid` is high, for a load of 2 pF |
 | gain | digital in | 1 selects high gain (25 MeV), 0 low gain (100 MeV), static during an event |
 | clk | digital in | sequencing clock, 20 MHz |
 | reset_n | digital in | asynchronous reset, active low, released synchronously |

@@ -20,14 +20,14 @@ The charge amplifier has a PMOS input, a 20 us feedback time constant and a feed
 | vdd, vss | supply | 1.8 V and ground |
 | vdd_input | supply | 1.8 V for the amplifier's input device, and the detector's AC return |
 | in | analog in | strip, DC-coupled to the amplifier's gate |
-| out | analog out | held peak, valid while `valid` is high, drives 2 pF |
+| out | analog out | held peak, valid while `valid` is high, for a load of 2 pF |
 | gain | digital in | 1 selects high gain (25 MeV full scale), 0 low gain (100 MeV) |
 | clk | digital in | sequencing clock, 20 MHz |
 | reset_n | digital in | asynchronous reset, active low, released in step with `clk` |
 | trigger | digital in | event strobe, at least 60 ns wide |
 | valid | digital out | high while `out` holds the peak |
 
-Keep `gain` static during an event. A change of `gain` between events moves the shaper's output by about 5% of full scale for a few microseconds, and an event 5 us later reads within 0.01% of full scale of the same event before the change (`gain_change`). Keep `vdd_input` quiet against `vss`: the amplifier's output follows it, and a 1 mV step with a 20 ns edge on any supply pin reads as about 1000 to 1150 electrons at the input at the three corners (`supply_step`).
+Keep `gain` static during an event. A change of `gain` from high to low moves the shaper's output below its baseline for a few microseconds, by an amount that grows with the amplifier's remaining output from the last event: about 2.3 to 8.0% of full scale 55 us after a full-scale high-gain event, and more if the change comes sooner (4.7% at typical, 8.0% at slow_cold and 2.3% at fast_hot, `change_glitch_pct` from `signoff sim signoff/epihold.toml gain_change --corner typical,slow_cold,fast_hot`). An event 5 us after the change reads within 0.01% of full scale of the same event before it (`gain_change`). Keep `vdd_input` quiet against `vss`: the amplifier's output follows it, and a 1 mV step with a 20 ns edge on any supply pin reads as about 1000 to 1150 electrons at the input at the three corners (`supply_step`).
 
 ## Operating conditions
 
@@ -39,6 +39,8 @@ Keep `gain` static during an event. A change of `gain` between events moves the 
 | Spacing of full-scale events | 30 | | | us |
 | Clock | | 20 | | MHz |
 | Time to full function after power-up (typical, slow_cold, fast_hot) | 6.4 | 7.9 | 9.4 | ms |
+
+30 us holds at the three corners. At 1.7 V with typical or fast devices, the last of six full-scale events 30 us apart reads 1.03 to 2.18% low, which is listed as unmet (`pulse_train` at the crossings, table in the README).
 
 You must return the detector's capacitance to `vdd_input`, not to `vss`, so that a supply step reaches both ends of the detector together. Full function after power-up means the amplifier's output and vref within 1 mV of their final levels and the supply currents within 1% of their final values after a 10 us supply ramp (`make powerup`). vref's filter sets this time, so you should wait the longest figure before the first event.
 
@@ -64,7 +66,7 @@ The channel waits in idle with the peak detector in reset, where its hold capaci
 | open | 1 | 50 ns | all switches off |
 | reset | 8 | 0.4 us | hold capacitor back at the input |
 
-You sample `out` while `valid` is high, which leaves 32 cycles (1.6 us) after `out` has settled. The sequencer watches `trigger` only in idle, so a trigger that comes before the reset phase ends is ignored.
+You sample `out` while `valid` is high, which leaves 32 cycles (1.6 us) after `out` has settled. The read loop takes its compensation from the load on `out`, so `out` must see 2 pF, and a lighter load can make it oscillate. The sequencer watches `trigger` only in idle, so a trigger that comes before the reset phase ends is ignored.
 
 ![Phases of one event](datasheet/timing.png)
 
@@ -72,7 +74,7 @@ You sample `out` while `valid` is high, which leaves 32 cycles (1.6 us) after `o
 
 ## Characteristics
 
-Each row gives the least and greatest value over the corners that the row is run at, and the value at typical. Where a bench prints several values at one corner (both gains, or the mismatch samples), the typical column holds the one nearest the limit. The source column says whether the figure comes from the schematic, an extracted layout or the model. The peak detector is simulated as extracted from its layout, and the other blocks as schematics with estimated wire loads.
+Each row gives the least and greatest value over the corners that the row is run at, and the value at typical. Where a bench prints several values at one corner (both gains, or the mismatch samples), the typical column holds the one nearest the limit. The source column says whether the figure comes from the schematic, an extracted layout or the model. The peak detector is simulated as extracted from its layout, and the other blocks as schematics with estimated wire loads. The noise figures are `.noise` of the amplifier and shaper. The held value on `out` also carries the peak detector's own noise, which they leave out and which has not been estimated.
 
 <!-- characteristics begin: generated by scripts/datasheet.py from one signoff run, do not edit -->
 | Characteristic | Min | Typ | Max | Unit | Limit | Source | Run | Status |
