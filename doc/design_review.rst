@@ -272,7 +272,7 @@ Findings of a reading of the user documents
      - Fix
      - Covered by, and status
    * - U1
-     - The datasheet omitted ``out``'s 2 pF load, the peak detector's own noise, the gain-change step's growth with the last event, and the 30 us misses at 1.7 V.
+     - The datasheet omitted ``out``'s 2 pF load, the peak detector's own noise, the gain-change step's growth with the last event, and 30 us misses at 1.7 V.
      - medium
-     - Stated in both documents.
-     - ``gain_change`` at the corners.
+     - Stated in documents only.
+     - ``gain_change`` in CI gives the range.
